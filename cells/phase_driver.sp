@@ -1,0 +1,58 @@
+.subckt phase_driver clk access sl_far wl_far pre pre_n eval bl_pre_n vdd vss
+* far-end detector
+xready_p1 ready_mid sl_far vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair keeps the trip low
+xready_p2 ready wl_far ready_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as p1
+xready_n1 ready sl_far vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; either line high holds ready low
+xready_n2 ready wl_far vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as n1
+
+* detector delay, covers the fall from the trip point to 10% of vdd
+xready_delay_up ready_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small, one stage of margin
+xready_delay_down ready_n ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small, one stage of margin
+
+* precharge gate, pre = not clk and ready
+xpre_gate_p1 pre_gate_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, slow rise is harmless
+xpre_gate_p2 pre_gate ready_n pre_gate_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ready_n arrives last, nearest the output
+xpre_gate_n1 pre_gate clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fast fall at the rising edge
+xpre_gate_n2 pre_gate ready_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as n1
+
+* pre and pre_n buffers
+xpre_buffer1_up pre_buffer1 pre_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; skewed for the rising clock edge
+xpre_buffer1_down pre_buffer1 pre_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; skewed for the rising clock edge
+xpre_buffer2_up pre_buffer2 pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skewed for the rising clock edge
+xpre_buffer2_down pre_buffer2 pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
+xpre_buffer3_up pre_buffer3 pre_buffer2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; skewed, drives the pre stage
+xpre_buffer3_down pre_buffer3 pre_buffer2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; skewed, drives the pre stage
+xpre_up pre pre_buffer3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; 288 nr gates, 86 latches and wire
+xpre_down pre pre_buffer3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; fast fall, eval waits for it
+xpre_n_buffer_up pre_n_buffer pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skewed for the rising clock edge
+xpre_n_buffer_down pre_n_buffer pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
+xpre_n_up pre_n pre_n_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; 72 precharge pfets, 86 latches and wire
+xpre_n_down pre_n pre_n_buffer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; start of precharge, not critical
+
+* eval, held off until pre has fallen
+xclock_up clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one nor input
+xclock_down clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one nor input
+xeval_gate_p1 eval_gate_mid clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; narrow on purpose, sets the gap after pre
+xeval_gate_p2 eval_gate pre eval_gate_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; pre arrives last, nearest the output
+xeval_gate_n1 eval_gate clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast fall at the falling edge
+xeval_gate_n2 eval_gate pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; wide, eval waits until pre is low
+xeval_buffer_up eval_buffer eval_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; skewed for the rising clock edge
+xeval_buffer_down eval_buffer eval_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
+xeval_up eval eval_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 70 driver inputs and wire
+xeval_down eval eval_buffer vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fast fall, the replicas follow it
+
+* bit-line precharge, off only in evaluation of an access
+* the gate takes pre_buffer1, an early copy of pre_n, so the bit lines are released well before a word line opens
+xbl_gate_p1 bl_pre pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the output inverter
+xbl_gate_p2 bl_pre access vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as p1
+xbl_gate_n1 bl_pre pre_buffer1 bl_gate_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series
+xbl_gate_n2 bl_gate_mid access vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series
+xbl_pre_up bl_pre_n bl_pre vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 64 precharge pfets and wire
+xbl_pre_down bl_pre_n bl_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 64 precharge pfets and wire
+
+* wire
+cw_pre pre vss 360f ; 18 rows of 112 um, spine and latches, 0.15 ff/um
+cw_pre_n pre_n vss 360f ; 18 rows of 112 um, spine and latches, 0.15 ff/um
+cw_eval eval vss 50f ; both driver rows and the word-line column, 0.15 ff/um
+cw_bl_pre_n bl_pre_n vss 17f ; across 16 columns, 0.15 ff/um
+.ends

@@ -1,0 +1,21 @@
+.subckt word_sense miss0 miss1 miss2 miss3 match vdd vss
+
+* pull-down, one per segment
+xn0 match miss0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one device pulls the flag within 0.5 ns at ss
+xn1 match miss1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one device pulls the flag within 0.5 ns at ss
+xn2 match miss2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one device pulls the flag within 0.5 ns at ss
+xn3 match miss3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one device pulls the flag within 0.5 ns at ss
+
+* pull-up stack
+xp0 p0 miss0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the flag only rises in precharge
+xp1 p1 miss1 p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the flag only rises in precharge
+xp2 p2 miss2 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the flag only rises in precharge
+xp3 match miss3 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the flag only rises in precharge
+
+* wires
+cw_miss0 miss0 vss 6f ; sense inverter of segment 0 sits a segment away
+cw_miss1 miss1 vss 1f
+cw_miss2 miss2 vss 1f
+cw_miss3 miss3 vss 6f ; sense inverter of segment 3 sits a segment away
+cw_match match vss 12f ; about 60 um from mid-row to the array edge
+.ends

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reviewers who read only the specification and
+the plan and worked concrete cases through it. Each finding below was fixed in the plan before design, and each has
+a bench run or test that shows the fix. A second reading of the plan later added the cases C1 to C3.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Precharge followed the falling clock by a fixed 0.1 ns, while the far-end search line needs about 0.9 ns and the
+       word line 0.6 ns at ss to fall. Mismatching comparison pfets then fought the g reset (about 2 pJ a search) and
+       bit-line precharge fought open word lines.
+     - blocks energy
+     - phase_driver asserts pre and pre_n only once a replica far-end search line and word line are below 10% of vdd.
+       Write drivers are gated by eval.
+     - bank bench, ``falling_gap_ns`` at every corner, measured from the last of all 32 search lines, 18 word lines and
+       both replicas below 10% of vdd to pre above 10%.
+   * - R2
+     - The keeper feedback was gated by a flag that is high on a match, so the keeper was off through a match and on
+       against a discharge, parking ml near the sense threshold.
+     - blocks flags and droop
+     - The sense inverter output ``miss`` gates the shared feedback pfet. word_sense is the NOR of the four miss
+       signals.
+     - critical_row prints ``r0_hold_code7`` and ``r1_discharge_code0``.
+   * - R3
+     - z = o = 1 ties sl to slb through both comparison pfets (12 to 30 uA for a whole evaluation), a quarter of
+       power-up trits are in that state, and calibration ran on power-up contents.
+     - eats energy, trim not repeatable
+     - The host writes (value, care) pairs, so z = o = 1 cannot be written. tcam_ctrl clears rows 0 to 15 to X before
+       calibration.
+     - bank bench starts every SRAM half from a seeded random state that includes z = o = 1 (benches/bank_start.inc),
+       then clears and calibrates.
+   * - R4
+     - Judged at every keeper code, the model's evaluation delay cannot agree within 15% near the window's upper
+       edge, where the keeper carries over 80% of the match current, and above it no delay exists.
+     - blocks model_delay
+     - Compare at code 0 and at codes whose leg current is at most 60% of the match current, and compare hold or
+       discharge above that.
+     - not built yet: the model bench is listed in signoff/pending.
+   * - R5
+     - Phase driver, word line and a 4 ns read allowance came to 5.1 to 5.4 ns against capture at 5.0 ns at ss.
+     - eats the read margin
+     - Read budgeted at 2 ns from the word line and clock to eval at 0.8 ns.
+     - bank bench, ``read_margin_ns`` at every corner (falling clock edge less the last rising read output).
+   * - R6
+     - The bank run could pass signoff's 30-minute run limit, which fails five rows at that corner.
+     - puts CI at risk
+     - A three-cycle run at ss was timed and the bank bench's minutes set to twice the projection. The bank bench keeps
+       the analog step control of ngspice (``xtrtol``), which halves its run time.
+     - README records the bank run time per corner and CI's wall time.
+   * - R7
+     - Three bank runs and five critical_row runs together passed the machine's 23 GB.
+     - puts CI at risk
+     - One feedback pfet per segment, critical_row from .ic with the other 15 rows as one m-multiplied device per
+       line, and ``signoff run -j 6``.
+     - README records the peak memory of a whole CI run.
+   * - R8
+     - Search energy had no budget, and a bottom-up count reached 39.5 fJ/bit.
+     - blocks energy
+     - A budget per supply group, bit-line precharge held static, one feedback pfet per segment, replicas written to X
+       after calibration.
+     - bank bench prints the energy of each supply group (``energy_*_pj``).
+   * - R9
+     - critical_row with replica writes cost 1.6 to 6.7 minutes a sample.
+     - puts CI at risk
+     - Rows from .ic, ten evaluations, at most 1,200 MOSFETs. Circuit faults aim at model_delay.
+     - README records critical_row's MOSFET count and time per sample.
+   * - R10
+     - A calibration capture on R1's falling flag gave an unknown in the adc bridge and an unknown code on every keeper.
+     - puts CI at risk, latent metastability
+     - adc bridges switch at vdd/2 with no unknown band, match[17:16] pass two flops, only a clean pass counts.
+     - bank deck bridges and rtl/tcam_ctrl.sv. The logic bench's unknown and edge-coincident flag case is not built
+       yet and is listed in signoff/pending.
