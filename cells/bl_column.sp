@@ -1,8 +1,8 @@
 .subckt bl_column blz blz_n blo blo_n wd_z wd_o we eval bl_pre_n rd_z rd_o vdd vss
 * write enable
-xenable_p1 enable_n eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives four nor inputs
+xenable_p1 enable_n eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light eval load, ends the write only
 xenable_p2 enable_n we vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as p1
-xenable_n1 enable_n eval enable_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+xenable_n1 enable_n eval enable_mid vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; light eval load, enable leads the word line
 xenable_n2 enable_mid we vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
 
 * z half data

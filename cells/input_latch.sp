@@ -1,7 +1,7 @@
 .subckt input_latch d pre pre_n q vdd vss
 * pass gate
 xpass_n store pre d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, low leakage
-xpass_p store pre_n d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, short pfets leak at ff hot
+xpass_p store pre_n d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light pre_n load, still holds 6 ns at ff 85 C
 
 * output pair
 xstore_up store_n store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; gate area holds the stored charge

@@ -13,13 +13,14 @@ xpre ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * keeper
 * legs of two and four units use m to keep the critical-row bench under 1,200 devices, so each leg draws one mismatch sample
-xfb kp miss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three units wide, so the legs and not this device set the code steps
-xk0 ml ken_n0 kp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; unit, about a quarter of the match device at tt
-xk1 ml ken_n1 kp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; two units
-xk2 ml ken_n2 kp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; four units
+* the legs sit on the vdd side so that ml carries one keeper drain and kp stays high when ml falls
+xfb ml miss kp vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three units wide, so the legs and not this device set the code steps
+xk0 kp ken_n0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; unit, about a quarter of the match device at tt
+xk1 kp ken_n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; two units
+xk2 kp ken_n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; four units
 
 * sense
-xsp miss ml vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light ml
-xsn miss ml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, trip below mid-rail for droop margin
+xsp miss ml vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet, so miss rises early and ends keeper contention
+xsn miss ml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light ml
 cw_ml ml vss 6f ; about 32 um of match line
 .ends

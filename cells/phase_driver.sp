@@ -20,14 +20,14 @@ xpre_buffer1_up pre_buffer1 pre_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.1
 xpre_buffer1_down pre_buffer1 pre_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; skewed for the rising clock edge
 xpre_buffer2_up pre_buffer2 pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skewed for the rising clock edge
 xpre_buffer2_down pre_buffer2 pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
-xpre_buffer3_up pre_buffer3 pre_buffer2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; skewed, drives the pre stage
-xpre_buffer3_down pre_buffer3 pre_buffer2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; skewed, drives the pre stage
-xpre_up pre pre_buffer3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; 288 nr gates, 86 latches and wire
+xpre_buffer3_up pre_buffer3 pre_buffer2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skewed, drives the pre stage
+xpre_buffer3_down pre_buffer3 pre_buffer2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; skewed, drives the pre stage
+xpre_up pre pre_buffer3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 288 nr gates, 86 latches and wire
 xpre_down pre pre_buffer3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; fast fall, eval waits for it
 xpre_n_buffer_up pre_n_buffer pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skewed for the rising clock edge
 xpre_n_buffer_down pre_n_buffer pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
-xpre_n_up pre_n pre_n_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; 72 precharge pfets, 86 latches and wire
-xpre_n_down pre_n pre_n_buffer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; start of precharge, not critical
+xpre_n_up pre_n pre_n_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 72 precharge pfets, 86 latches and wire
+xpre_n_down pre_n pre_n_buffer vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; start of precharge, not critical
 
 * eval, held off until pre has fallen
 xclock_up clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one nor input
@@ -38,8 +38,8 @@ xeval_gate_n1 eval_gate clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xeval_gate_n2 eval_gate pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; wide, eval waits until pre is low
 xeval_buffer_up eval_buffer eval_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; skewed for the rising clock edge
 xeval_buffer_down eval_buffer eval_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
-xeval_up eval eval_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 70 driver inputs and wire
-xeval_down eval eval_buffer vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fast fall, the replicas follow it
+xeval_up eval eval_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 70 light driver inputs and wire
+xeval_down eval eval_buffer vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; fast fall, the replicas follow it
 
 * bit-line precharge, off only in evaluation of an access
 * the gate takes pre_buffer1, an early copy of pre_n, so the bit lines are released well before a word line opens

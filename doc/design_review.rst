@@ -82,3 +82,46 @@ Findings
      - adc bridges switch at vdd/2 with no unknown band, match[17:16] pass two flops, only a clean pass counts.
      - bank deck bridges and rtl/tcam_ctrl.sv. The logic bench's unknown and edge-coincident flag case is not built
        yet and is listed in signoff/pending.
+
+Second reading
+--------------
+
+A later reading of the plan found three more cases. All three held for the plan and were fixed before the first
+bank run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Bit lines were precharged only after a read or a write and then floated. Over a long run of searches at ff,
+       85 C, leakage of 17 access devices and the write driver pulls a line toward mid-rail, so a later read of a
+       stored 1 meets a low line, returns 0 and can overwrite the cell. A mid-rail line also draws crowbar current in
+       its read inverter.
+     - corrupts data
+     - bl_pre_n is held low (bit lines precharged) in every cycle except the evaluation of a read or a write, so the
+       lines never float outside an access. A static level adds no energy to a search.
+     - bank bench prints ``bitline_low_mv``, the lowest bit line over the 32 searches.
+   * - C2
+     - Only the capture edge of the bank's inputs was defined. Launched at the rising edge, a routed key can arrive
+       after eval, so the old key discharges a match line that cannot recover. Launched at the falling edge, a new
+       word-line address can open a row while eval and the write drivers are still on.
+     - corrupts data
+     - The logic launches every bank input at the falling edge, and each input passes an input_latch that is
+       transparent only while pre is high, that is, after eval and every far-end line are low.
+     - bank bench, all flags and reads with the logic launching at the falling edge. The flow's output
+       constraints (setup to the rising edge) come with the flow and are listed in signoff/pending.
+   * - C3
+     - With match[16] and match[17] crossed, no code passes, the default code is kept and ready still rises. The
+       default code is the middle of the typical window, so every row can still pass and the figures are untrimmed.
+     - hides a failed trim
+     - The bank measurement fails the run unless ready = 1, fail = 0 and the code in use equals the middle of the
+       window that it measures on R0 and R1 itself. A critical-row sample in which no code passes counts one more
+       trimmed error.
+     - tests/test_bank_measure.py (a code off the window and a raised fail both fail the run). critical_row's
+       errors_trimmed.

@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed or first put together, with its cause and the fix that
+is now in the design. Figures are from scratch block runs at the corner named, on the schematic.
+
+Don't-care cells at ff
+----------------------
+
+A segment of four don't-care cells reported a false miss at ff, 85 C. With both comparison pfets off, the g node
+floats during evaluation, and the off lvt pfet (L = 0.35 um) on a high search line leaks about 0.37 uA into it, so g
+rose to about 1 V within 4.5 ns. A match transistor at L = 0.15 um then drew 63 uA from the match line. The match
+transistor is now 0.42/0.5 um, where g reaches 0.75 V and the transistor draws about 4 uA, which the keeper holds.
+
+Keeper codes compressed by the feedback pfet
+--------------------------------------------
+
+With a 0.84 um feedback pfet, the shared device limited the keeper current as soon as miss began to rise, so the
+codes no longer scaled. The window at tt ran past code 7 and the ss and ff windows spread far apart. The feedback
+pfet is now 1.26 um and the unit leg 0.42/0.5 um, which puts the upper edge of the window at code 3 (ff), 4 (tt) and
+5 (ss) in the critical row.
+
+Keeper code change coupling into the match line
+-----------------------------------------------
+
+A falling ken_n couples about 0.45 V into the match line at code 7, which the precharge pfet restores within 0.5 ns.
+The code must therefore change early in precharge. The logic launches the code at the falling clock edge, and the
+critical row changes it 0.2 ns into precharge.
+
+Clear of 16 rows at ff
+----------------------
+
+Write drivers of 2 um failed to clear 16 rows at once at ff, 85 C, where the cell pull-ups are strongest. They are now
+4 um (3 um was the smallest that passed).
+
+Late precharge at ss
+--------------------
+
+The first far-end detector was too weak and its pre path too skewed, so pre rose 3.3 ns after the falling clock edge
+at ss. A 1 um detector gate and less skew bring this to 2.3 ns, with the falling-edge gap still at least 0.37 ns.
+
+Bit-line precharge released late
+--------------------------------
+
+Driven from pre_n, the bit-line precharge released only 8 ps before the word line opened at ff. It is now driven from
+an earlier stage of the pre_n chain, which releases it at least 0.21 ns before the replica word line starts to rise.
+
+Bank operating point
+--------------------
+
+The operating point of the whole bank (6,878 MOSFETs with the SRAM halves set by .ic) had not converged after
+10 minutes. The bank bench now starts the transient from the stored contents (uic) and lets every other node settle
+in the first precharge phase, which ends 5 ns into the run, long before the logic leaves reset.
+
+Run time with the logic in the loop
+-----------------------------------
+
+Any XSPICE device makes ngspice lower its truncation tolerance (trtol) from 7 to 1 for the whole circuit, which
+doubled the bank's run time (132 s against 56 s for three cycles at ss). The bridges only switch at clock edges, so
+the bank bench sets xtrtol to 7. Crossing times of eval, pre and the replica word line agreed within 25 ps and the
+supply energies within 1.5% between the two settings.
