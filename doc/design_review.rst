@@ -24,15 +24,16 @@ Findings
      - blocks energy
      - phase_driver asserts pre and pre_n only once a replica far-end search line and word line are below 10% of vdd.
        Write drivers are gated by eval.
-     - bank bench, ``falling_gap_ns`` at every corner, measured from the last of all 32 search lines, 18 word lines and
-       both replicas below 10% of vdd to pre above 10%.
+     - row falling_gap: bank bench, ``falling_gap_ns`` at every corner, measured from the last of all 32 search lines,
+       18 word lines and both replicas below 10% of vdd to pre above 10%.
    * - R2
      - The keeper feedback was gated by a flag that is high on a match, so the keeper was off through a match and on
        against a discharge, parking ml near the sense threshold.
      - blocks flags and droop
      - The sense inverter output ``miss`` gates the shared feedback pfet. word_sense is the NOR of the four miss
        signals.
-     - critical_row prints ``r0_hold_code7`` and ``r1_discharge_code0``.
+     - rows keeper_hold and keeper_release: critical_row's ``r0_hold_code7`` and ``r1_discharge_code0`` at tt, also
+       printed at ss and ff.
    * - R3
      - z = o = 1 ties sl to slb through both comparison pfets (12 to 30 uA for a whole evaluation), a quarter of
        power-up trits are in that state, and calibration ran on power-up contents.
@@ -52,7 +53,8 @@ Findings
      - Phase driver, word line and a 4 ns read allowance came to 5.1 to 5.4 ns against capture at 5.0 ns at ss.
      - eats the read margin
      - Read budgeted at 2 ns from the word line and clock to eval at 0.8 ns.
-     - bank bench, ``read_margin_ns`` at every corner (falling clock edge less the last rising read output).
+     - row read_margin: bank bench, ``read_margin_ns`` at every corner (falling clock edge less the last rising read
+       output), and row readback at ss.
    * - R6
      - The bank run could pass signoff's 30-minute run limit, which fails five rows at that corner.
      - puts CI at risk
@@ -106,7 +108,7 @@ bank run.
      - corrupts data
      - bl_pre_n is held low (bit lines precharged) in every cycle except the evaluation of a read or a write, so the
        lines never float outside an access. A static level adds no energy to a search.
-     - bank bench prints ``bitline_low_mv``, the lowest bit line over the 32 searches.
+     - row bitline_hold: bank bench, ``bitline_low_mv``, the lowest bit line over the 32 searches, at every corner.
    * - C2
      - Only the capture edge of the bank's inputs was defined. Launched at the rising edge, a routed key can arrive
        after eval, so the old key discharges a match line that cannot recover. Launched at the falling edge, a new
