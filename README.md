@@ -32,11 +32,11 @@ replica discharges.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads and junction areas (no layout is drawn yet),
-from `signoff sim signoff/tcam.toml BENCH --corner C` runs of this design on 2026-12-20. Corners are tt (1.8 V,
-27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 6,878 MOSFETs with tcam_ctrl in
-the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the half-don't-care table
-written, 32 searches and read-back of all 16 words.
+Every figure below is from the schematic with estimated wire loads and junction areas (no layout is drawn yet), from
+`signoff sim signoff/tcam.toml BENCH --corner C` runs of this design on 2026-12-20, which the whole CI run (`signoff
+run`) of the same day reproduced. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank
+bench runs the whole bank, 6,878 MOSFETs with tcam_ctrl in the loop as an Icarus co-simulation: clear from a random
+power-up state, calibration, the half-don't-care table written, 32 searches and read-back of all 16 words.
 
 | Figure (bench) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -52,11 +52,11 @@ written, 32 searches and read-back of all 16 words.
 | Trimmed code, window (bank) | | 2, 0 to 4 | 2, 0 to 5 | 2, 0 to 4 |
 | Falling-edge gap, ns (bank) | positive | 0.53 | 0.81 | 0.39 |
 | Read margin to the falling edge, ns (bank) | positive | 3.99 | 3.44 | 4.23 |
-| Lowest bit line over the 32 searches, mV (bank) | | 1800 | 1620 | 1980 |
+| Lowest bit line over the 32 searches, mV (bank) | at least 1500 | 1800 | 1620 | 1980 |
 
 In critical_row, R0 holds at code 7 and R1 discharges at code 0 at every corner. Over the 40 mismatch samples the
-window's upper edge lies between codes 4 and 6 at ss and 4 and 5 at ff, the trimmed code between 2 and 3, and the
-single-mismatch evaluation between 1.24 and 1.63 ns at ss.
+window's upper edge lies between codes 4 and 6 at ss and 4 and 5 at ff, the trimmed code is 2 or 3 at ss and 2 at ff,
+and the single-mismatch evaluation lies between 1.24 and 1.63 ns at ss.
 
 Search energy per search at tt, by supply group of the bank bench (bank, tt):
 
@@ -77,13 +77,15 @@ Run cost, measured on this machine (8 cores) with up to seven simulations at onc
 
 | Run | Size | Time | Memory |
 |---|---|---|---|
-| bank, three cycles at ss (for the projection) | 6,878 MOSFETs | 56 s of transient, projecting 27 minutes for 84 cycles | 5.1 GB |
+| bank, three cycles at ss, first cut (for the projection) | 6,878 MOSFETs | 56 s of transient, projecting 27 minutes for 84 cycles | 5.1 GB |
 | bank, 84 cycles | 6,878 MOSFETs | tt 29.2, ss 31.4, ff 29.3 minutes of transient | 5.1 GB each |
 | critical_row, one sample | 1,196 MOSFETs | 25 to 45 s (median 37 s at ss, 29 s at ff) | 0.9 GB |
-| whole CI run (.ci/run) | | CI_TIME | CI_MEMORY |
+| bank, 84 cycles, in the CI run | 6,878 MOSFETs | tt 30.6, ss 31.1, ff 30.6 minutes of transient | 5.1 GB each |
+| whole CI run (.ci/run on a clean clone, `signoff run -j 6`) | | 32.0 minutes | 18.3 GB in use at the peak |
 
-The bank bench's time limit is 55 minutes, twice the projection from the three-cycle run. A whole CI run is expected
-to take about 35 minutes, above the 30-minute aim, because one bank run is 29 minutes on its own.
+The bank bench's time limit is 55 minutes, twice the projection from the three-cycle run. The whole CI run took
+32.0 minutes, above the 30-minute aim, because one bank run takes 31 minutes on its own and the three corners run side
+by side.
 
 ## Set-up
 
