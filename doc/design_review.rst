@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before any circuit was designed, by reviewers who read only the specification and
 the plan and worked concrete cases through it. Each finding below was fixed in the plan before design, and each has
-a bench run or test that shows the fix. A second reading of the plan later added the cases C1 to C3.
+a bench run or test that shows the fix. The figures in the failing cases are the reviewers' hand estimates for the
+plan, not simulations. A second reading of the plan later added the cases C1 to C3.
 
 Findings
 --------

@@ -41,14 +41,14 @@ The group figures are per search. The cell group (SRAM halves) is below 0.001 pJ
 Attempt 2
 ---------
 
-Keeper contention was the largest part of the energy of a discharged segment: in a one-row run at tt, code 2, the
-keeper drew 57 fJ and the sense inverter 36 fJ of the 87 fJ spent in evaluation. The enable legs were moved to the
-supply side of the shared feedback pfet, so the match line carries one keeper drain in place of seven and the node
-between them stays high, and the sense-inverter pfet was widened to 0.84 um, which raises the trip point from 0.83 V to
-0.88 V at tt so that miss turns the keeper off sooner. This brought one discharged segment from 132 fJ to 103 fJ. A
-shorter match transistor (L = 0.35 um) and a smaller feedback pfet saved up to 46 fJ more but were rejected: both
-moved the window's upper edge past code 7 at tt, and the shorter match transistor let don't-care cells droop 245 mV at
-ff.
+Keeper contention was the largest part of the energy of a discharged segment: in a one-row scratch run of the
+schematic at tt, code 2, the keeper drew 57 fJ and the sense inverter 36 fJ of the 87 fJ spent in evaluation. The
+enable legs were moved to the supply side of the shared feedback pfet, so the match line carries one keeper drain in
+place of seven and the node between them stays high, and the sense-inverter pfet was widened to 0.84 um, which raises
+the trip point from 0.83 V to 0.88 V at tt so that miss turns the keeper off sooner. This brought one discharged
+segment from 132 fJ to 103 fJ. A shorter match transistor (L = 0.35 um) and a smaller feedback pfet saved up to 46 fJ
+more but were rejected: both moved the window's upper edge past code 7 at tt, and the shorter match transistor let
+don't-care cells droop 245 mV at ff.
 
 In the periphery the input latches' pass pfets were shortened to 0.15 um, and the search-line, word-line and enable
 gates and the phase driver's last stages were trimmed to their timing budgets. This saved about 0.27 pJ per cycle.
