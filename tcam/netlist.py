@@ -157,7 +157,7 @@ def bank_io():
              *(f"v(xbank.xarray.xrow{r}.xseg{s}.ml)" for r in range(ROWS) for s in range(WIDTH // SEGMENT)),
              *(f"i(vdd_{group})" for group in ("phase", "sl", "ml", "ws", "cell", "periph"))]
     out.append(".save " + wrap(saved))
-    return "\n".join(out).replace("[\n+ ", "[") + "\n"
+    return "\n".join(out) + "\n"
 
 
 def random_start(seed=START_SEED):
