@@ -18,7 +18,7 @@ endif
 AT := --at vdd=$(or $(VDD),$(VDD_DEFAULT)) --at temp=$(or $(TEMP),$(TEMP_DEFAULT))
 
 COSIM := build/cosim/bank_host.vvp
-LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_start.inc benches/bank_io.inc
+LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_start.inc benches/bank_io.inc benches/critical_row_rows.inc
 
 .PHONY: all build levels check-levels sim mc cell unit test clean
 

@@ -21,176 +21,7 @@ rken1 ken_n1_source ken_n1 100
 vken2 ken_n2_source 0 pwl(0 {vdd} 0.2n {vdd} 0.35n {vdd})
 rken2 ken_n2_source ken_n2 100
 
-* rows 16 (R0), 17 (R1) and 0, bit lines precharged, word lines low
-xrow16 0 supply supply supply supply sl0 slb0 supply supply supply supply sl1
-+ slb1 supply supply supply supply sl2 slb2 supply supply supply supply sl3
-+ slb3 supply supply supply supply sl4 slb4 supply supply supply supply sl5
-+ slb5 supply supply supply supply sl6 slb6 supply supply supply supply sl7
-+ slb7 supply supply supply supply sl8 slb8 supply supply supply supply sl9
-+ slb9 supply supply supply supply sl10 slb10 supply supply supply supply sl11
-+ slb11 supply supply supply supply sl12 slb12 supply supply supply supply sl13
-+ slb13 supply supply supply supply sl14 slb14 supply supply supply supply sl15
-+ slb15 pre pre_n ken_n0 ken_n1 ken_n2 match16 supply supply supply 0 tcam_row
-xrow17 0 supply supply supply supply sl0 slb0 supply supply supply supply sl1
-+ slb1 supply supply supply supply sl2 slb2 supply supply supply supply sl3
-+ slb3 supply supply supply supply sl4 slb4 supply supply supply supply sl5
-+ slb5 supply supply supply supply sl6 slb6 supply supply supply supply sl7
-+ slb7 supply supply supply supply sl8 slb8 supply supply supply supply sl9
-+ slb9 supply supply supply supply sl10 slb10 supply supply supply supply sl11
-+ slb11 supply supply supply supply sl12 slb12 supply supply supply supply sl13
-+ slb13 supply supply supply supply sl14 slb14 supply supply supply supply sl15
-+ slb15 pre pre_n ken_n0 ken_n1 ken_n2 match17 supply supply supply 0 tcam_row
-xrow0 0 supply supply supply supply sl0 slb0 supply supply supply supply sl1
-+ slb1 supply supply supply supply sl2 slb2 supply supply supply supply sl3
-+ slb3 supply supply supply supply sl4 slb4 supply supply supply supply sl5
-+ slb5 supply supply supply supply sl6 slb6 supply supply supply supply sl7
-+ slb7 supply supply supply supply sl8 slb8 supply supply supply supply sl9
-+ slb9 supply supply supply supply sl10 slb10 supply supply supply supply sl11
-+ slb11 supply supply supply supply sl12 slb12 supply supply supply supply sl13
-+ slb13 supply supply supply supply sl14 slb14 supply supply supply supply sl15
-+ slb15 pre pre_n ken_n0 ken_n1 ken_n2 match0 supply supply supply 0 tcam_row
-
-* R0 holds the key (a6c5 hex), R1 the key with trit 3 inverted, row 0 with trit 15 inverted
-.ic v(xrow16.xseg0.xc0.z)=0 v(xrow16.xseg0.xc0.z_n)={vdd} v(xrow16.xseg0.xc0.o)={vdd} v(xrow16.xseg0.xc0.o_n)=0 v(xrow16.xseg0.xc1.z)={vdd} v(xrow16.xseg0.xc1.z_n)=0 v(xrow16.xseg0.xc1.o)=0 v(xrow16.xseg0.xc1.o_n)={vdd}
-.ic v(xrow16.xseg0.xc2.z)=0 v(xrow16.xseg0.xc2.z_n)={vdd} v(xrow16.xseg0.xc2.o)={vdd} v(xrow16.xseg0.xc2.o_n)=0 v(xrow16.xseg0.xc3.z)={vdd} v(xrow16.xseg0.xc3.z_n)=0 v(xrow16.xseg0.xc3.o)=0 v(xrow16.xseg0.xc3.o_n)={vdd}
-.ic v(xrow16.xseg1.xc0.z)={vdd} v(xrow16.xseg1.xc0.z_n)=0 v(xrow16.xseg1.xc0.o)=0 v(xrow16.xseg1.xc0.o_n)={vdd} v(xrow16.xseg1.xc1.z)={vdd} v(xrow16.xseg1.xc1.z_n)=0 v(xrow16.xseg1.xc1.o)=0 v(xrow16.xseg1.xc1.o_n)={vdd}
-.ic v(xrow16.xseg1.xc2.z)=0 v(xrow16.xseg1.xc2.z_n)={vdd} v(xrow16.xseg1.xc2.o)={vdd} v(xrow16.xseg1.xc2.o_n)=0 v(xrow16.xseg1.xc3.z)=0 v(xrow16.xseg1.xc3.z_n)={vdd} v(xrow16.xseg1.xc3.o)={vdd} v(xrow16.xseg1.xc3.o_n)=0
-.ic v(xrow16.xseg2.xc0.z)={vdd} v(xrow16.xseg2.xc0.z_n)=0 v(xrow16.xseg2.xc0.o)=0 v(xrow16.xseg2.xc0.o_n)={vdd} v(xrow16.xseg2.xc1.z)=0 v(xrow16.xseg2.xc1.z_n)={vdd} v(xrow16.xseg2.xc1.o)={vdd} v(xrow16.xseg2.xc1.o_n)=0
-.ic v(xrow16.xseg2.xc2.z)=0 v(xrow16.xseg2.xc2.z_n)={vdd} v(xrow16.xseg2.xc2.o)={vdd} v(xrow16.xseg2.xc2.o_n)=0 v(xrow16.xseg2.xc3.z)={vdd} v(xrow16.xseg2.xc3.z_n)=0 v(xrow16.xseg2.xc3.o)=0 v(xrow16.xseg2.xc3.o_n)={vdd}
-.ic v(xrow16.xseg3.xc0.z)={vdd} v(xrow16.xseg3.xc0.z_n)=0 v(xrow16.xseg3.xc0.o)=0 v(xrow16.xseg3.xc0.o_n)={vdd} v(xrow16.xseg3.xc1.z)=0 v(xrow16.xseg3.xc1.z_n)={vdd} v(xrow16.xseg3.xc1.o)={vdd} v(xrow16.xseg3.xc1.o_n)=0
-.ic v(xrow16.xseg3.xc2.z)={vdd} v(xrow16.xseg3.xc2.z_n)=0 v(xrow16.xseg3.xc2.o)=0 v(xrow16.xseg3.xc2.o_n)={vdd} v(xrow16.xseg3.xc3.z)=0 v(xrow16.xseg3.xc3.z_n)={vdd} v(xrow16.xseg3.xc3.o)={vdd} v(xrow16.xseg3.xc3.o_n)=0
-.ic v(xrow17.xseg0.xc0.z)=0 v(xrow17.xseg0.xc0.z_n)={vdd} v(xrow17.xseg0.xc0.o)={vdd} v(xrow17.xseg0.xc0.o_n)=0 v(xrow17.xseg0.xc1.z)={vdd} v(xrow17.xseg0.xc1.z_n)=0 v(xrow17.xseg0.xc1.o)=0 v(xrow17.xseg0.xc1.o_n)={vdd}
-.ic v(xrow17.xseg0.xc2.z)=0 v(xrow17.xseg0.xc2.z_n)={vdd} v(xrow17.xseg0.xc2.o)={vdd} v(xrow17.xseg0.xc2.o_n)=0 v(xrow17.xseg0.xc3.z)=0 v(xrow17.xseg0.xc3.z_n)={vdd} v(xrow17.xseg0.xc3.o)={vdd} v(xrow17.xseg0.xc3.o_n)=0
-.ic v(xrow17.xseg1.xc0.z)={vdd} v(xrow17.xseg1.xc0.z_n)=0 v(xrow17.xseg1.xc0.o)=0 v(xrow17.xseg1.xc0.o_n)={vdd} v(xrow17.xseg1.xc1.z)={vdd} v(xrow17.xseg1.xc1.z_n)=0 v(xrow17.xseg1.xc1.o)=0 v(xrow17.xseg1.xc1.o_n)={vdd}
-.ic v(xrow17.xseg1.xc2.z)=0 v(xrow17.xseg1.xc2.z_n)={vdd} v(xrow17.xseg1.xc2.o)={vdd} v(xrow17.xseg1.xc2.o_n)=0 v(xrow17.xseg1.xc3.z)=0 v(xrow17.xseg1.xc3.z_n)={vdd} v(xrow17.xseg1.xc3.o)={vdd} v(xrow17.xseg1.xc3.o_n)=0
-.ic v(xrow17.xseg2.xc0.z)={vdd} v(xrow17.xseg2.xc0.z_n)=0 v(xrow17.xseg2.xc0.o)=0 v(xrow17.xseg2.xc0.o_n)={vdd} v(xrow17.xseg2.xc1.z)=0 v(xrow17.xseg2.xc1.z_n)={vdd} v(xrow17.xseg2.xc1.o)={vdd} v(xrow17.xseg2.xc1.o_n)=0
-.ic v(xrow17.xseg2.xc2.z)=0 v(xrow17.xseg2.xc2.z_n)={vdd} v(xrow17.xseg2.xc2.o)={vdd} v(xrow17.xseg2.xc2.o_n)=0 v(xrow17.xseg2.xc3.z)={vdd} v(xrow17.xseg2.xc3.z_n)=0 v(xrow17.xseg2.xc3.o)=0 v(xrow17.xseg2.xc3.o_n)={vdd}
-.ic v(xrow17.xseg3.xc0.z)={vdd} v(xrow17.xseg3.xc0.z_n)=0 v(xrow17.xseg3.xc0.o)=0 v(xrow17.xseg3.xc0.o_n)={vdd} v(xrow17.xseg3.xc1.z)=0 v(xrow17.xseg3.xc1.z_n)={vdd} v(xrow17.xseg3.xc1.o)={vdd} v(xrow17.xseg3.xc1.o_n)=0
-.ic v(xrow17.xseg3.xc2.z)={vdd} v(xrow17.xseg3.xc2.z_n)=0 v(xrow17.xseg3.xc2.o)=0 v(xrow17.xseg3.xc2.o_n)={vdd} v(xrow17.xseg3.xc3.z)=0 v(xrow17.xseg3.xc3.z_n)={vdd} v(xrow17.xseg3.xc3.o)={vdd} v(xrow17.xseg3.xc3.o_n)=0
-.ic v(xrow0.xseg0.xc0.z)=0 v(xrow0.xseg0.xc0.z_n)={vdd} v(xrow0.xseg0.xc0.o)={vdd} v(xrow0.xseg0.xc0.o_n)=0 v(xrow0.xseg0.xc1.z)={vdd} v(xrow0.xseg0.xc1.z_n)=0 v(xrow0.xseg0.xc1.o)=0 v(xrow0.xseg0.xc1.o_n)={vdd}
-.ic v(xrow0.xseg0.xc2.z)=0 v(xrow0.xseg0.xc2.z_n)={vdd} v(xrow0.xseg0.xc2.o)={vdd} v(xrow0.xseg0.xc2.o_n)=0 v(xrow0.xseg0.xc3.z)={vdd} v(xrow0.xseg0.xc3.z_n)=0 v(xrow0.xseg0.xc3.o)=0 v(xrow0.xseg0.xc3.o_n)={vdd}
-.ic v(xrow0.xseg1.xc0.z)={vdd} v(xrow0.xseg1.xc0.z_n)=0 v(xrow0.xseg1.xc0.o)=0 v(xrow0.xseg1.xc0.o_n)={vdd} v(xrow0.xseg1.xc1.z)={vdd} v(xrow0.xseg1.xc1.z_n)=0 v(xrow0.xseg1.xc1.o)=0 v(xrow0.xseg1.xc1.o_n)={vdd}
-.ic v(xrow0.xseg1.xc2.z)=0 v(xrow0.xseg1.xc2.z_n)={vdd} v(xrow0.xseg1.xc2.o)={vdd} v(xrow0.xseg1.xc2.o_n)=0 v(xrow0.xseg1.xc3.z)=0 v(xrow0.xseg1.xc3.z_n)={vdd} v(xrow0.xseg1.xc3.o)={vdd} v(xrow0.xseg1.xc3.o_n)=0
-.ic v(xrow0.xseg2.xc0.z)={vdd} v(xrow0.xseg2.xc0.z_n)=0 v(xrow0.xseg2.xc0.o)=0 v(xrow0.xseg2.xc0.o_n)={vdd} v(xrow0.xseg2.xc1.z)=0 v(xrow0.xseg2.xc1.z_n)={vdd} v(xrow0.xseg2.xc1.o)={vdd} v(xrow0.xseg2.xc1.o_n)=0
-.ic v(xrow0.xseg2.xc2.z)=0 v(xrow0.xseg2.xc2.z_n)={vdd} v(xrow0.xseg2.xc2.o)={vdd} v(xrow0.xseg2.xc2.o_n)=0 v(xrow0.xseg2.xc3.z)={vdd} v(xrow0.xseg2.xc3.z_n)=0 v(xrow0.xseg2.xc3.o)=0 v(xrow0.xseg2.xc3.o_n)={vdd}
-.ic v(xrow0.xseg3.xc0.z)={vdd} v(xrow0.xseg3.xc0.z_n)=0 v(xrow0.xseg3.xc0.o)=0 v(xrow0.xseg3.xc0.o_n)={vdd} v(xrow0.xseg3.xc1.z)=0 v(xrow0.xseg3.xc1.z_n)={vdd} v(xrow0.xseg3.xc1.o)={vdd} v(xrow0.xseg3.xc1.o_n)=0
-.ic v(xrow0.xseg3.xc2.z)={vdd} v(xrow0.xseg3.xc2.z_n)=0 v(xrow0.xseg3.xc2.o)=0 v(xrow0.xseg3.xc2.o_n)={vdd} v(xrow0.xseg3.xc3.z)={vdd} v(xrow0.xseg3.xc3.z_n)=0 v(xrow0.xseg3.xc3.o)=0 v(xrow0.xseg3.xc3.o_n)={vdd}
-
-* search-line drivers, key a6c5 with every column cared
-xsl0 supply supply eval sl0 slb0 supply 0 sl_driver
-xsl1 0 supply eval sl1 slb1 supply 0 sl_driver
-xsl2 supply supply eval sl2 slb2 supply 0 sl_driver
-xsl3 0 supply eval sl3 slb3 supply 0 sl_driver
-xsl4 0 supply eval sl4 slb4 supply 0 sl_driver
-xsl5 0 supply eval sl5 slb5 supply 0 sl_driver
-xsl6 supply supply eval sl6 slb6 supply 0 sl_driver
-xsl7 supply supply eval sl7 slb7 supply 0 sl_driver
-xsl8 0 supply eval sl8 slb8 supply 0 sl_driver
-xsl9 supply supply eval sl9 slb9 supply 0 sl_driver
-xsl10 supply supply eval sl10 slb10 supply 0 sl_driver
-xsl11 0 supply eval sl11 slb11 supply 0 sl_driver
-xsl12 0 supply eval sl12 slb12 supply 0 sl_driver
-xsl13 supply supply eval sl13 slb13 supply 0 sl_driver
-xsl14 0 supply eval sl14 slb14 supply 0 sl_driver
-xsl15 supply supply eval sl15 slb15 supply 0 sl_driver
-
-* rows 1 to 15 as one comparison device a line, on and passing onto their g nodes, plus 90 um of wire
-xfar_sl0 sl0 0 far_sl0 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl0 far_sl0 0 36f ; g nodes of 15 rows
-cw_sl0 sl0 0 18f
-xfar_slb0 slb0 0 far_slb0 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb0 far_slb0 0 36f ; g nodes of 15 rows
-cw_slb0 slb0 0 18f
-xfar_sl1 sl1 0 far_sl1 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl1 far_sl1 0 36f ; g nodes of 15 rows
-cw_sl1 sl1 0 18f
-xfar_slb1 slb1 0 far_slb1 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb1 far_slb1 0 36f ; g nodes of 15 rows
-cw_slb1 slb1 0 18f
-xfar_sl2 sl2 0 far_sl2 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl2 far_sl2 0 36f ; g nodes of 15 rows
-cw_sl2 sl2 0 18f
-xfar_slb2 slb2 0 far_slb2 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb2 far_slb2 0 36f ; g nodes of 15 rows
-cw_slb2 slb2 0 18f
-xfar_sl3 sl3 0 far_sl3 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl3 far_sl3 0 36f ; g nodes of 15 rows
-cw_sl3 sl3 0 18f
-xfar_slb3 slb3 0 far_slb3 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb3 far_slb3 0 36f ; g nodes of 15 rows
-cw_slb3 slb3 0 18f
-xfar_sl4 sl4 0 far_sl4 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl4 far_sl4 0 36f ; g nodes of 15 rows
-cw_sl4 sl4 0 18f
-xfar_slb4 slb4 0 far_slb4 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb4 far_slb4 0 36f ; g nodes of 15 rows
-cw_slb4 slb4 0 18f
-xfar_sl5 sl5 0 far_sl5 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl5 far_sl5 0 36f ; g nodes of 15 rows
-cw_sl5 sl5 0 18f
-xfar_slb5 slb5 0 far_slb5 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb5 far_slb5 0 36f ; g nodes of 15 rows
-cw_slb5 slb5 0 18f
-xfar_sl6 sl6 0 far_sl6 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl6 far_sl6 0 36f ; g nodes of 15 rows
-cw_sl6 sl6 0 18f
-xfar_slb6 slb6 0 far_slb6 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb6 far_slb6 0 36f ; g nodes of 15 rows
-cw_slb6 slb6 0 18f
-xfar_sl7 sl7 0 far_sl7 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl7 far_sl7 0 36f ; g nodes of 15 rows
-cw_sl7 sl7 0 18f
-xfar_slb7 slb7 0 far_slb7 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb7 far_slb7 0 36f ; g nodes of 15 rows
-cw_slb7 slb7 0 18f
-xfar_sl8 sl8 0 far_sl8 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl8 far_sl8 0 36f ; g nodes of 15 rows
-cw_sl8 sl8 0 18f
-xfar_slb8 slb8 0 far_slb8 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb8 far_slb8 0 36f ; g nodes of 15 rows
-cw_slb8 slb8 0 18f
-xfar_sl9 sl9 0 far_sl9 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl9 far_sl9 0 36f ; g nodes of 15 rows
-cw_sl9 sl9 0 18f
-xfar_slb9 slb9 0 far_slb9 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb9 far_slb9 0 36f ; g nodes of 15 rows
-cw_slb9 slb9 0 18f
-xfar_sl10 sl10 0 far_sl10 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl10 far_sl10 0 36f ; g nodes of 15 rows
-cw_sl10 sl10 0 18f
-xfar_slb10 slb10 0 far_slb10 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb10 far_slb10 0 36f ; g nodes of 15 rows
-cw_slb10 slb10 0 18f
-xfar_sl11 sl11 0 far_sl11 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl11 far_sl11 0 36f ; g nodes of 15 rows
-cw_sl11 sl11 0 18f
-xfar_slb11 slb11 0 far_slb11 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb11 far_slb11 0 36f ; g nodes of 15 rows
-cw_slb11 slb11 0 18f
-xfar_sl12 sl12 0 far_sl12 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl12 far_sl12 0 36f ; g nodes of 15 rows
-cw_sl12 sl12 0 18f
-xfar_slb12 slb12 0 far_slb12 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb12 far_slb12 0 36f ; g nodes of 15 rows
-cw_slb12 slb12 0 18f
-xfar_sl13 sl13 0 far_sl13 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl13 far_sl13 0 36f ; g nodes of 15 rows
-cw_sl13 sl13 0 18f
-xfar_slb13 slb13 0 far_slb13 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb13 far_slb13 0 36f ; g nodes of 15 rows
-cw_slb13 slb13 0 18f
-xfar_sl14 sl14 0 far_sl14 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl14 far_sl14 0 36f ; g nodes of 15 rows
-cw_sl14 sl14 0 18f
-xfar_slb14 slb14 0 far_slb14 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb14 far_slb14 0 36f ; g nodes of 15 rows
-cw_slb14 slb14 0 18f
-xfar_sl15 sl15 0 far_sl15 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_sl15 far_sl15 0 36f ; g nodes of 15 rows
-cw_sl15 sl15 0 18f
-xfar_slb15 slb15 0 far_slb15 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line
-cg_far_slb15 far_slb15 0 36f ; g nodes of 15 rows
-cw_slb15 slb15 0 18f
+.include benches/critical_row_rows.inc
 
 .options klu
 .save v(supply) v(sl15) v(match0) v(match16) v(match17) v(xrow0.xseg3.ml)

@@ -1,4 +1,4 @@
-"""Writes the regular levels of the bank (row, array, bank) and the bank bench's random start.
+"""Writes the regular levels of the bank (row, array, bank) and the regular parts of the bank and critical-row benches.
 
 Run as `python3 -m tcam.netlist` from the project root; the files it writes say so on their first line.
 """
@@ -160,6 +160,54 @@ def bank_io():
     return "\n".join(out) + "\n"
 
 
+CRITICAL_KEY = 0xA6C5
+R1_TRIT = 3
+TABLE_TRIT = 15
+
+
+def critical_rows():
+    """R0, R1 and table row 0 of the critical row, their stored trits, search-line drivers and the other rows' load."""
+    out = [MARK, "", "* rows 16 (R0), 17 (R1) and 0, bit lines precharged, word lines low"]
+    for r in (16, 17, 0):
+        nodes = ["0", *(net for k in range(WIDTH) for net in ("supply",) * 4 + (f"sl{k}", f"slb{k}")),
+                 "pre", "pre_n", "ken_n0", "ken_n1", "ken_n2", f"match{r}", "supply", "supply", "supply", "0"]
+        out.append(f"xrow{r} " + wrap(nodes) + " tcam_row")
+
+    def level(bit):
+        return "{vdd}" if bit else "0"
+
+    out += ["", f"* R0 holds the key ({CRITICAL_KEY:x} hex), R1 the key with trit {R1_TRIT} inverted, "
+                f"row 0 with trit {TABLE_TRIT} inverted"]
+    for r in (16, 17, 0):
+        bits = [(CRITICAL_KEY >> k) & 1 for k in range(WIDTH)]
+        if r == 17:
+            bits[R1_TRIT] ^= 1
+        if r == 0:
+            bits[TABLE_TRIT] ^= 1
+        for s in range(WIDTH // SEGMENT):
+            parts = []
+            for i in range(SEGMENT):
+                z = 1 - bits[s * SEGMENT + i]
+                cell = f"xrow{r}.xseg{s}.xc{i}"
+                parts.append(f"v({cell}.z)={level(z)} v({cell}.z_n)={level(1 - z)} "
+                             f"v({cell}.o)={level(1 - z)} v({cell}.o_n)={level(z)}")
+            out += [".ic " + " ".join(parts[:2]), ".ic " + " ".join(parts[2:])]
+
+    out += ["", f"* search-line drivers, key {CRITICAL_KEY:x} with every column cared"]
+    for k in range(WIDTH):
+        key = "supply" if (CRITICAL_KEY >> k) & 1 else "0"
+        out.append(f"xsl{k} {key} supply eval sl{k} slb{k} supply 0 sl_driver")
+
+    out += ["", "* rows 1 to 15 as one comparison device a line, on and passing onto their g nodes, plus 90 um of wire"]
+    for k in range(WIDTH):
+        for line in (f"sl{k}", f"slb{k}"):
+            out.append(f"xfar_{line} {line} 0 far_{line} supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 "
+                       "as=0.1218 pd=1.42 ps=1.42 m=15 ; one per row, the worst case of every row mismatching on this line")
+            out.append(f"cg_far_{line} far_{line} 0 36f ; g nodes of 15 rows")
+            out.append(f"cw_{line} {line} 0 18f")
+    return "\n".join(out) + "\n"
+
+
 def random_start(seed=START_SEED):
     """Power-up contents: every (z, o) pair equally likely, z = o = 1 included."""
     draw = random.Random(seed)
@@ -182,6 +230,7 @@ def main():
     (root / "cells/tcam_bank.sp").write_text(bank())
     (root / "benches/bank_start.inc").write_text(random_start())
     (root / "benches/bank_io.inc").write_text(bank_io())
+    (root / "benches/critical_row_rows.inc").write_text(critical_rows())
 
 
 if __name__ == "__main__":
