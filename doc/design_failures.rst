@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed or first put together, with its cause and the fix that
-is now in the design. Figures are from scratch block runs at the corner named, on the schematic.
+is now in the design. Figures are from scratch runs of the block, the critical row or the bank at the corner named,
+on the schematic.
 
 Don't-care cells at ff
 ----------------------
@@ -59,3 +60,18 @@ Any XSPICE device makes ngspice lower its truncation tolerance (trtol) from 7 to
 doubled the bank's run time (132 s against 56 s for three cycles at ss). The bridges only switch at clock edges, so
 the bank bench sets xtrtol to 7. Crossing times of eval, pre and the replica word line agreed within 25 ps and the
 supply energies within 1.5% between the two settings.
+
+Supply node named like the supply parameter
+-------------------------------------------
+
+In the first critical-row bench the rows' supply ports were tied to a top-level node named ``vdd``, the same name as
+the corner's ``.param vdd``. ngspice turned the node into an undriven net, and the rows sat near 1.5 V, fed only
+through the bit lines. The bench's supply node is now named ``supply``, and the bank bench names each supply group
+(``vdd_phase``, ``vdd_sl`` and so on).
+
+Bank run over signoff's default time limit
+------------------------------------------
+
+The first bank run at ss, started beside two other bank runs and two mismatch runs, had not finished after signoff's
+default 30 minutes and gave no figure. A full bank run takes 29 to 31 minutes of transient. The bank bench now sets
+its limit to 55 minutes, twice the projection from a three-cycle run at ss.

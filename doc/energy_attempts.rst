@@ -51,7 +51,8 @@ more but were rejected: both moved the window's upper edge past code 7 at tt, an
 don't-care cells droop 245 mV at ff.
 
 In the periphery the input latches' pass pfets were shortened to 0.15 um, and the search-line, word-line and enable
-gates and the phase driver's last stages were trimmed to their timing budgets. This saved about 0.27 pJ per cycle.
+gates and the phase driver's last stages were trimmed to their timing budgets. This saved about 0.27 pJ per cycle in a
+scratch run of the phase driver with the bank's loads at tt, on the schematic.
 
 Analysis
 --------

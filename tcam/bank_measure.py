@@ -247,19 +247,19 @@ def measure(waves, vdd, table, keys):
     figures["read_margin_ns"] = margin * 1e9
 
     # bit lines held through the searches
-    lines = [f"{line}{k}" for k in range(WIDTH) for line in ("blz", "blz_n", "blo", "blo_n")]
-    figures["bitline_low_mv"] = min(waves.minimum(bank_node(f"xbank.{line}"), start, stop) for line in lines) * 1e3
+    bit_lines = [f"{line}{k}" for k in range(WIDTH) for line in ("blz", "blz_n", "blo", "blo_n")]
+    figures["bitline_low_mv"] = min(waves.minimum(bank_node(f"xbank.{line}"), start, stop) for line in bit_lines) * 1e3
 
     # falling-edge gap
     gap = np.inf
-    lines = ([f"xbank.sl{k}" for k in range(WIDTH)] + [f"xbank.slb{k}" for k in range(WIDTH)]
+    driven_lines = ([f"xbank.sl{k}" for k in range(WIDTH)] + [f"xbank.slb{k}" for k in range(WIDTH)]
              + [f"xbank.wl{r}" for r in range(ROWS)] + ["xbank.sl_far", "xbank.wl_far"])
     for cycle in found:
         pre = waves.first_crossing(bank_node("xbank.pre"), 0.1 * vdd, True, cycle.fall, cycle.next_rise)
         if pre is None:
             raise MeasureError(f"pre did not rise after {cycle.fall * 1e9:.1f} ns")
         low = -np.inf
-        for line in lines:
+        for line in driven_lines:
             if waves.at(bank_node(line), cycle.fall) <= 0.1 * vdd:
                 continue
             down = waves.first_crossing(bank_node(line), 0.1 * vdd, False, cycle.fall, cycle.next_rise)
