@@ -80,12 +80,12 @@ Run cost, measured on this machine (8 cores) with up to seven simulations at onc
 | bank, three cycles at ss, first cut (for the projection) | 6,878 MOSFETs | 56 s of transient, projecting 27 minutes for 84 cycles | 5.1 GB |
 | bank, 84 cycles | 6,878 MOSFETs | tt 29.2, ss 31.4, ff 29.3 minutes of transient | 5.1 GB each |
 | critical_row, one sample | 1,196 MOSFETs | 25 to 45 s (median 37 s at ss, 29 s at ff) | 0.9 GB |
-| bank, 84 cycles, in the CI run | 6,878 MOSFETs | tt 30.6, ss 31.1, ff 30.6 minutes of transient | 5.1 GB each |
-| whole CI run (.ci/run on a clean clone, `signoff run -j 6`) | | 32.0 minutes | 18.3 GB in use at the peak |
+| bank, 84 cycles, in the CI run | 6,878 MOSFETs | tt 28.7, ss 29.6, ff 28.6 minutes of transient | 5.1 GB each |
+| whole CI run (.ci/run on a clean clone, `signoff run -j 6`) | | 30.3 minutes | 18.4 GB in use at the peak |
 
 The bank bench's time limit is 55 minutes, twice the projection from the three-cycle run. The whole CI run took
-32.0 minutes, above the 30-minute aim, because one bank run takes 31 minutes on its own and the three corners run side
-by side.
+30.3 minutes, just above the 30-minute aim, because one bank run takes about 29 minutes on its own and the three
+corners run side by side.
 
 ## Set-up
 
