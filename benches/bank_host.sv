@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // d_cosim pins. The inputs are {clk, match, rd_z, rd_o} and the outputs {key, care, wd_z,
-// wd_o, we, access, wl_in, code, ready, fail}, each numbered from its highest bit. The
+// wd_o, we, access, wl_in, code, cal, ready, fail}, each numbered from its highest bit. The
 // Icarus shim carries at most 32 bits a port, so both are split into ports declared in
 // pin order.
 //   inputs   0       clk
@@ -14,16 +14,17 @@
 //            48-63   wd_o[15] to wd_o[0]
 //            64      we
 //            65      access
-//            66-83   wl_in[17] to wl_in[0]
-//            84-86   code[2] to code[0]
-//            87      ready
-//            88      fail
+//            66-84   wl_in[18] to wl_in[0]
+//            85-87   code[2] to code[0]
+//            88      cal
+//            89      ready
+//            90      fail
 module bank_host (
   input  wire [18:0] bank_flags,
   input  wire [31:0] bank_read,
   output wire [31:0] search_lines,
   output wire [31:0] write_data,
-  output wire [24:0] controls
+  output wire [26:0] controls
 );
 
   localparam int WRITES   = 16;
@@ -43,8 +44,9 @@ module bank_host (
   logic [15:0] wd_o;
   logic        we;
   logic        access;
-  logic [17:0] wl_in;
+  logic [18:0] wl_in;
   logic [2:0]  code;
+  logic        cal;
   logic        ready;
   logic        fail;
 
@@ -52,7 +54,7 @@ module bank_host (
   assign {rd_z, rd_o} = bank_read;
   assign search_lines = {key, care};
   assign write_data   = {wd_z, wd_o};
-  assign controls     = {we, access, wl_in, code, ready, fail};
+  assign controls     = {we, access, wl_in, code, cal, ready, fail};
 
   // cases
 `ifndef CASES_DIR
@@ -102,6 +104,7 @@ module bank_host (
   logic [15:0] host_match;
   logic [15:0] host_read_value;
   logic [15:0] host_read_care;
+  logic        read_error;
 
   always @(negedge clk)
     if (ready && step != LAST_STEP)
@@ -130,9 +133,9 @@ module bank_host (
   tcam_ctrl controller (
     .clk, .rst_n,
     .host_op, .host_row, .host_value, .host_care,
-    .host_match, .host_read_value, .host_read_care,
+    .host_match, .host_read_value, .host_read_care, .read_error,
     .ready, .fail, .code,
-    .key, .care, .wd_z, .wd_o, .we, .access, .wl_in,
+    .key, .care, .wd_z, .wd_o, .we, .access, .wl_in, .cal,
     .match, .rd_z, .rd_o
   );
 
@@ -155,10 +158,11 @@ module bank_host (
                    expected_flags[launched - FIRST_SEARCH]);
         end
       end else if (launched >= FIRST_READ && launched < FIRST_READ + READS) begin
-        if ({host_read_value, host_read_care} !== table_words[launched - FIRST_READ]) begin
+        if ({host_read_value, host_read_care} !== table_words[launched - FIRST_READ]
+            || read_error !== 1'b0) begin
           read_errors++;
-          $display("bank_host: row %0d read %b_%b, expected %b", launched - FIRST_READ, host_read_value,
-                   host_read_care, table_words[launched - FIRST_READ]);
+          $display("bank_host: row %0d read %b_%b, read error %b, expected %b", launched - FIRST_READ,
+                   host_read_value, host_read_care, read_error, table_words[launched - FIRST_READ]);
         end
       end
       if (launched == FIRST_READ + READS - 1) begin

@@ -6,10 +6,10 @@ vt1 sup1 0 {vdd}
 vtx supx 0 {vdd}
 vpre pre 0 {vdd}
 
-* wl, sl and slb low
-xtrit0 0 sup0 sup0 sup0 sup0 0 0 pre sup0 sup0 0 tcam_cell
-xtrit1 0 sup1 sup1 sup1 sup1 0 0 pre sup1 sup1 0 tcam_cell
-xtritx 0 supx supx supx supx 0 0 pre supx supx 0 tcam_cell
+* wl, sl and slb low, match source grounded as in segment 0
+xtrit0 0 sup0 sup0 sup0 sup0 0 0 pre sup0 0 sup0 0 tcam_cell
+xtrit1 0 sup1 sup1 sup1 sup1 0 0 pre sup1 0 sup1 0 tcam_cell
+xtritx 0 supx supx supx supx 0 0 pre supx 0 supx 0 tcam_cell
 
 .ic v(xtrit0.z)={vdd} v(xtrit0.z_n)=0 v(xtrit0.o)=0 v(xtrit0.o_n)={vdd}
 .ic v(xtrit1.z)=0 v(xtrit1.z_n)={vdd} v(xtrit1.o)={vdd} v(xtrit1.o_n)=0

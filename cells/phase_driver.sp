@@ -1,4 +1,4 @@
-.subckt phase_driver clk access sl_far wl_far pre pre_n eval bl_pre_n vdd vss
+.subckt phase_driver clk access cal sl_far wl_far pre pre_rep latch_pre_n eval bl_pre_n vdd vss
 * far-end detector
 xready_p1 ready_mid sl_far vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair keeps the trip low
 xready_p2 ready wl_far ready_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as p1
@@ -15,19 +15,27 @@ xpre_gate_p2 pre_gate ready_n pre_gate_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.1
 xpre_gate_n1 pre_gate clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fast fall at the rising edge
 xpre_gate_n2 pre_gate ready_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as n1
 
-* pre and pre_n buffers
+* pre buffers
 xpre_buffer1_up pre_buffer1 pre_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; skewed for the rising clock edge
 xpre_buffer1_down pre_buffer1 pre_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; skewed for the rising clock edge
 xpre_buffer2_up pre_buffer2 pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skewed for the rising clock edge
 xpre_buffer2_down pre_buffer2 pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
 xpre_buffer3_up pre_buffer3 pre_buffer2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skewed, drives the pre stage
 xpre_buffer3_down pre_buffer3 pre_buffer2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; skewed, drives the pre stage
-xpre_up pre pre_buffer3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 288 nr gates, 86 latches and wire
+xpre_up pre pre_buffer3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 260 nr gates, 68 local inverters, 88 latches and wire
 xpre_down pre pre_buffer3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; fast fall, eval waits for it
-xpre_n_buffer_up pre_n_buffer pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; skewed for the rising clock edge
-xpre_n_buffer_down pre_n_buffer pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
-xpre_n_up pre_n pre_n_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 72 precharge pfets, 86 latches and wire
-xpre_n_down pre_n pre_n_buffer vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; start of precharge, not critical
+
+* replica rows' pre, follows pre while cal is high and holds them in precharge after
+xpre_rep_p1 pre_rep pre_buffer3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 nr gates, 8 local inverters and two rows of wire
+xpre_rep_p2 pre_rep cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as p1
+xpre_rep_n1 pre_rep pre_buffer3 pre_rep_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; falls with pre during calibration
+xpre_rep_n2 pre_rep_mid cal vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two in series
+
+* latch bank pre_n
+xlatch_buffer_up latch_buffer pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; skewed for the rising clock edge
+xlatch_buffer_down latch_buffer pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; skewed for the rising clock edge
+xlatch_pre_n_up latch_pre_n latch_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 88 latch pfets and a short track
+xlatch_pre_n_down latch_pre_n latch_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; start of precharge, not critical
 
 * eval, held off until pre has fallen
 xclock_up clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one nor input
@@ -51,8 +59,9 @@ xbl_pre_up bl_pre_n bl_pre vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as
 xbl_pre_down bl_pre_n bl_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 64 precharge pfets and wire
 
 * wire
-cw_pre pre vss 360f ; 18 rows of 112 um, spine and latches, 0.15 ff/um
-cw_pre_n pre_n vss 360f ; 18 rows of 112 um, spine and latches, 0.15 ff/um
+cw_pre pre vss 330f ; 16 rows of 112 um, t, spine and latches, 0.15 ff/um
+cw_pre_rep pre_rep vss 36f ; two rows of 112 um, 0.15 ff/um
+cw_latch_pre_n latch_pre_n vss 35f ; along the latch bank, 0.15 ff/um
 cw_eval eval vss 50f ; both driver rows and the word-line column, 0.15 ff/um
 cw_bl_pre_n bl_pre_n vss 17f ; across 16 columns, 0.15 ff/um
 .ends

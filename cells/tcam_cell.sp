@@ -1,4 +1,4 @@
-.subckt tcam_cell wl blz blz_n blo blo_n sl slb pre ml vdd vss
+.subckt tcam_cell wl blz blz_n blo blo_n sl slb pre ml vg vdd vss
 
 * half z
 xzu z z_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long pull-up cuts standby leakage and eases writes
@@ -22,5 +22,5 @@ xpo slb o_n g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 
 xnr g pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light load on pre
 
 * match
-xnm ml g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, so a don't-care g lifted by lvt leakage draws little at ff 85 C
+xnm ml g vg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, so a don't-care g lifted by lvt leakage draws little at ff 85 C
 .ends

@@ -1,4 +1,4 @@
-.subckt word_sense miss0 miss1 miss2 miss3 match vdd vss
+.subckt word_sense miss0 miss1 miss2 miss3 eval2_n match en vdd vdd_stage vss
 
 * pull-down, one per segment
 xn0 match miss0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one device pulls the flag within 0.5 ns at ss
@@ -12,10 +12,17 @@ xp1 p1 miss1 p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xp2 p2 miss2 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the flag only rises in precharge
 xp3 match miss3 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the flag only rises in precharge
 
+* stage gate, en = eval2 and not miss0
+xen_p1 en_mid eval2_n vdd_stage vdd_stage sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three footers and the en track in 0.15 ns at ss
+xen_p2 en miss0 en_mid vdd_stage sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as p1
+xen_n1 en eval2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, en falls in precharge
+xen_n2 en miss0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, a late miss0 only saves energy
+
 * wires
 cw_miss0 miss0 vss 6f ; sense inverter of segment 0 sits a segment away
 cw_miss1 miss1 vss 1f
 cw_miss2 miss2 vss 1f
 cw_miss3 miss3 vss 6f ; sense inverter of segment 3 sits a segment away
 cw_match match vss 12f ; about 60 um from mid-row to the array edge
+cw_en en vss 4f ; short track to the three footers beside the sense inverters
 .ends

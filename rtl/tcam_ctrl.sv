@@ -3,7 +3,9 @@
 module tcam_ctrl #(
   parameter logic [2:0]  DEFAULT_CODE = 3'd2,
   parameter logic [15:0] PATTERN      = 16'hA5C3,
-  parameter int          MISS_TRIT    = 3
+  parameter logic [15:0] R0_VALUE     = PATTERN,
+  parameter logic [15:0] R0_CARE      = 16'h0000,
+  parameter int          MISS_TRIT    = 15
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -15,6 +17,7 @@ module tcam_ctrl #(
   output logic [15:0] host_match,
   output logic [15:0] host_read_value,
   output logic [15:0] host_read_care,
+  output logic        read_error,
   output logic        ready,
   output logic        fail,
   output logic [2:0]  code,
@@ -25,7 +28,8 @@ module tcam_ctrl #(
   output logic [15:0] wd_o,
   output logic        we,
   output logic        access,
-  output logic [17:0] wl_in,
+  output logic [18:0] wl_in,
+  output logic        cal,
   input  logic [17:0] match,
   input  logic [15:0] rd_z,
   input  logic [15:0] rd_o
@@ -39,14 +43,15 @@ module tcam_ctrl #(
   localparam logic [15:0] MISS_PATTERN = PATTERN ^ (16'd1 << MISS_TRIT);
 
   // calibration steps, one launch per falling edge
-  localparam logic [4:0] STEP_R0      = 5'd4;
-  localparam logic [4:0] STEP_R1      = 5'd5;
-  localparam logic [4:0] STEP_SEARCH  = 5'd6;
-  localparam logic [4:0] STEP_RELEASE = 5'd14;
-  localparam logic [4:0] STEP_DECIDE  = 5'd16;
+  localparam logic [4:0] STEP_TIMING  = 5'd4;
+  localparam logic [4:0] STEP_R0      = 5'd5;
+  localparam logic [4:0] STEP_R1      = 5'd6;
+  localparam logic [4:0] STEP_SEARCH  = 5'd7;
+  localparam logic [4:0] STEP_RELEASE = 5'd15;
 
   // a search launched at step s is in the second synchroniser flop at step s + 3
   localparam logic [4:0] STEP_FIRST_RESULT = STEP_SEARCH + 5'd3;
+  localparam logic [4:0] STEP_DECIDE       = STEP_FIRST_RESULT + 5'd7;
 
   logic [4:0]  step;
   logic [1:0]  replica_meta;
@@ -147,6 +152,7 @@ module tcam_ctrl #(
       step   <= '0;
       passed <= '0;
       code   <= DEFAULT_CODE;
+      cal    <= 1'b1;
       ready  <= 1'b0;
       fail   <= 1'b0;
     end else if (!ready) begin
@@ -155,6 +161,7 @@ module tcam_ctrl #(
       if (step >= STEP_SEARCH && step < STEP_RELEASE)
         code <= 3'(step - STEP_SEARCH);
       if (step == STEP_DECIDE) begin
+        cal   <= 1'b0;
         ready <= 1'b1;
         fail  <= !any_pass;
         code  <= any_pass ? chosen : DEFAULT_CODE;
@@ -184,20 +191,26 @@ module tcam_ctrl #(
       launched <= OP_IDLE;
 
       if (!ready) begin
-        if (step < STEP_R0) begin
+        if (step < STEP_TIMING) begin
           we     <= 1'b1;
           access <= 1'b1;
-          wl_in  <= 18'hf << {step[1:0], 2'b00};
+          wl_in  <= 19'hf << {step[1:0], 2'b00};
+        end else if (step == STEP_TIMING) begin
+          // T has cells only under columns 12 to 15, its farthest (15) holding 0
+          we     <= 1'b1;
+          access <= 1'b1;
+          wl_in  <= 19'd1 << 18;
+          wd_z   <= 16'h8000;
         end else if (step == STEP_R0) begin
           we     <= 1'b1;
           access <= 1'b1;
-          wl_in  <= 18'd1 << 16;
-          wd_z   <= ~PATTERN;
-          wd_o   <= PATTERN;
+          wl_in  <= 19'd1 << 16;
+          wd_z   <= R0_CARE & ~R0_VALUE;
+          wd_o   <= R0_CARE & R0_VALUE;
         end else if (step == STEP_R1) begin
           we     <= 1'b1;
           access <= 1'b1;
-          wl_in  <= 18'd1 << 17;
+          wl_in  <= 19'd1 << 17;
           wd_z   <= ~MISS_PATTERN;
           wd_o   <= MISS_PATTERN;
         end else if (step < STEP_RELEASE) begin
@@ -206,14 +219,14 @@ module tcam_ctrl #(
         end else if (step == STEP_RELEASE) begin
           we     <= 1'b1;
           access <= 1'b1;
-          wl_in  <= 18'h3 << 16;
+          wl_in  <= 19'h3 << 16;
         end
       end else begin
         case (op)
           OP_WRITE: begin
             we     <= 1'b1;
             access <= 1'b1;
-            wl_in  <= 18'd1 << row;
+            wl_in  <= 19'd1 << row;
             wd_z   <= mask & ~value;
             wd_o   <= mask & value;
           end
@@ -224,7 +237,7 @@ module tcam_ctrl #(
           end
           OP_READ: begin
             access   <= 1'b1;
-            wl_in    <= 18'd1 << row;
+            wl_in    <= 19'd1 << row;
             launched <= OP_READ;
           end
           default: ;
@@ -239,12 +252,14 @@ module tcam_ctrl #(
       host_match      <= '0;
       host_read_value <= '0;
       host_read_care  <= '0;
+      read_error      <= 1'b0;
     end else begin
       if (launched == OP_SEARCH)
         host_match <= flags;
       if (launched == OP_READ) begin
         host_read_care  <= read_z ^ read_o;
         host_read_value <= read_o & ~read_z;
+        read_error      <= |(read_z & read_o);
       end
     end
   end

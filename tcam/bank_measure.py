@@ -18,8 +18,12 @@ WIDTH = 16
 SEGMENT = 4
 TABLE_ROWS = 16
 ROWS = 18
+WORD_LINES = ROWS + 1
 BITS_PER_SEARCH = WIDTH * TABLE_ROWS
-GROUPS = ("phase", "sl", "ml", "ws", "cell", "periph")
+GROUPS = ("phase", "sl", "ml", "ws", "stage", "cell", "periph")
+RAIL_MARGIN = 0.2
+SEARCH_LINES = ([f"xbank.sl{k}" for k in range(WIDTH)] + [f"xbank.slb{k}" for k in range(WIDTH)]
+                + ["xbank.sl_far"])
 
 
 class MeasureError(RuntimeError):
@@ -96,6 +100,12 @@ def logic_level(waves, name, when, vdd):
     return waves.at(bank_node(name), when) > vdd / 2
 
 
+def near_rail(waves, name, when, vdd, high):
+    """True if the node lies within RAIL_MARGIN of vdd of the rail it should hold."""
+    value = waves.at(bank_node(name), when)
+    return value >= (1 - RAIL_MARGIN) * vdd if high else value <= RAIL_MARGIN * vdd
+
+
 def cycles(waves, vdd):
     """Each evaluation (clock high) with the operation that the logic applied to it."""
     rises = waves.crossings(bank_node("clk"), vdd / 2, True)
@@ -110,7 +120,7 @@ def cycles(waves, vdd):
                       else "1" if logic_level(waves, f"key{k}", when, vdd) else "0" for k in range(WIDTH))
         we = logic_level(waves, "we", when, vdd)
         access = logic_level(waves, "access", when, vdd)
-        rows = tuple(r for r in range(ROWS) if logic_level(waves, f"wl_in{r}", when, vdd))
+        rows = tuple(r for r in range(WORD_LINES) if logic_level(waves, f"wl_in{r}", when, vdd))
         if we:
             kind = "write"
         elif access:
@@ -144,6 +154,7 @@ def calibration(waves, found, vdd):
     codes = [cycle.code for cycle in before_ready]
     if sorted(codes) != list(range(8)):
         raise MeasureError(f"calibration searched codes {codes}, not 0 to 7 once each")
+    # the logic's own view of R0 and R1, so vdd/2 and no rail margin
     passing = [False] * 8
     for cycle in before_ready:
         r0_match = logic_level(waves, "match16", cycle.fall, vdd)
@@ -185,7 +196,7 @@ def measure(waves, vdd, table, keys):
         if cycle.key != key:
             raise MeasureError(f"search at {cycle.rise * 1e9:.1f} ns applied {cycle.key}, the case is {key}")
         for row in range(TABLE_ROWS):
-            correct += logic_level(waves, f"match{row}", cycle.fall, vdd) == cases.matches(table[row], key)
+            correct += near_rail(waves, f"match{row}", cycle.fall, vdd, cases.matches(table[row], key))
     figures["flags_correct"] = correct
 
     # search time
@@ -230,17 +241,16 @@ def measure(waves, vdd, table, keys):
     for cycle in reads:
         if len(cycle.wl_rows) != 1 or cycle.wl_rows[0] >= TABLE_ROWS:
             raise MeasureError(f"read at {cycle.rise * 1e9:.1f} ns opens rows {cycle.wl_rows}")
-        row = cycle.wl_rows[0]
-        read = ""
+        word = table[cycle.wl_rows[0]]
+        clean = True
         for k in range(WIDTH):
-            z = logic_level(waves, f"rd_z{k}", cycle.fall, vdd)
-            o = logic_level(waves, f"rd_o{k}", cycle.fall, vdd)
-            read += "0" if z and not o else "1" if o and not z else "X" if not (z or o) else "?"
-            for side in "zo":
-                edges = waves.crossings(bank_node(f"rd_{side}{k}"), vdd / 2, True, cycle.rise, cycle.fall)
+            for side, high in (("z", word[k] == "0"), ("o", word[k] == "1")):
+                name = f"rd_{side}{k}"
+                clean &= near_rail(waves, name, cycle.fall, vdd, high)
+                edges = waves.crossings(bank_node(name), vdd / 2, True, cycle.rise, cycle.fall)
                 if len(edges):
                     margin = min(margin, cycle.fall - edges[-1])
-        words += read == table[row]
+        words += clean
     if not np.isfinite(margin):
         raise MeasureError("no read data rose in any read")
     figures["words_correct"] = words
@@ -250,10 +260,17 @@ def measure(waves, vdd, table, keys):
     bit_lines = [f"{line}{k}" for k in range(WIDTH) for line in ("blz", "blz_n", "blo", "blo_n")]
     figures["bitline_low_mv"] = min(waves.minimum(bank_node(f"xbank.{line}"), start, stop) for line in bit_lines) * 1e3
 
-    # falling-edge gap
+    figures["falling_gap_ns"] = falling_gap(waves, found, vdd) * 1e9
+    figures["rising_gap_ns"] = rising_gap(waves, found, vdd) * 1e9
+    figures["stage_margin_ns"] = stage_margin(waves, found, vdd) * 1e9
+    figures["cycles"] = len(found)
+    return figures
+
+
+def falling_gap(waves, found, vdd):
+    """Smallest time from the last driven line below 10% of vdd to pre above 10%, after each falling edge."""
     gap = np.inf
-    driven_lines = ([f"xbank.sl{k}" for k in range(WIDTH)] + [f"xbank.slb{k}" for k in range(WIDTH)]
-             + [f"xbank.wl{r}" for r in range(ROWS)] + ["xbank.sl_far", "xbank.wl_far"])
+    driven_lines = SEARCH_LINES + [f"xbank.wl{r}" for r in range(WORD_LINES)] + ["xbank.wl_far"]
     for cycle in found:
         pre = waves.first_crossing(bank_node("xbank.pre"), 0.1 * vdd, True, cycle.fall, cycle.next_rise)
         if pre is None:
@@ -270,9 +287,50 @@ def measure(waves, vdd, table, keys):
             gap = min(gap, pre - low)
     if not np.isfinite(gap):
         raise MeasureError("no line was high at any falling edge")
-    figures["falling_gap_ns"] = gap * 1e9
-    figures["cycles"] = len(found)
-    return figures
+    return gap
+
+
+def rising_gap(waves, found, vdd):
+    """Smallest time from pre below 10% of vdd to the first search line above 10%, within each evaluation."""
+    gap = np.inf
+    for cycle in found:
+        first = np.inf
+        for line in SEARCH_LINES:
+            # a line already up at the rising edge rose while pre was high, which this gap cannot show
+            if waves.at(bank_node(line), cycle.rise) > 0.1 * vdd:
+                raise MeasureError(f"{line} was above 10% of vdd at the rising edge at {cycle.rise * 1e9:.1f} ns")
+            up = waves.first_crossing(bank_node(line), 0.1 * vdd, True, cycle.rise, cycle.fall)
+            if up is not None:
+                first = min(first, up)
+        if not np.isfinite(first):
+            continue
+        pre = waves.first_crossing(bank_node("xbank.pre"), 0.1 * vdd, False, cycle.rise, cycle.fall)
+        if pre is None:
+            raise MeasureError(f"a search line rose but pre did not fall after {cycle.rise * 1e9:.1f} ns")
+        gap = min(gap, first - pre)
+    if not np.isfinite(gap):
+        raise MeasureError("no search line rose in any evaluation")
+    return gap
+
+
+def stage_margin(waves, found, vdd):
+    """Smallest time from t_miss rising to eval2_n falling, both through vdd/2 within the evaluation."""
+    margin = np.inf
+    for cycle in found:
+        required = cycle.kind == "search" and cycle.ready
+        miss = waves.first_crossing(bank_node("xbank.t_miss"), vdd / 2, True, cycle.rise, cycle.fall)
+        # eval2_n is taken from the whole evaluation, so an eval2 ahead of T's miss gives a negative
+        # margin. Outside the searches a late t_miss can find eval already falling, and the cycle is skipped.
+        stage = waves.first_crossing(bank_node("xbank.eval2_n"), vdd / 2, False, cycle.rise, cycle.fall)
+        if miss is None or stage is None:
+            if required:
+                edge = "t_miss did not rise" if miss is None else "eval2_n did not fall"
+                raise MeasureError(f"{edge} in the search at {cycle.rise * 1e9:.1f} ns")
+            continue
+        margin = min(margin, stage - miss)
+    if not np.isfinite(margin):
+        raise MeasureError("t_miss and eval2_n switched in no evaluation")
+    return margin
 
 
 def run_cost(log):
