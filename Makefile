@@ -20,7 +20,7 @@ AT := --at vdd=$(or $(VDD),$(VDD_DEFAULT)) --at temp=$(or $(TEMP),$(TEMP_DEFAULT
 COSIM := build/cosim/bank_host.vvp
 LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_start.inc benches/bank_io.inc benches/critical_row_rows.inc
 
-.PHONY: all build levels check-levels sim mc cell unit test clean
+.PHONY: all build levels check-levels sim mc cell crossings unit test clean
 
 all: build
 
@@ -44,6 +44,11 @@ mc: build
 
 cell:
 	signoff sim $(CONFIG) cell --corner $(CORNER) --out build/signoff/cell-$(CORNER)
+
+CROSSINGS := ss,ff_low_supply,sf,fs,ss_passives_low,ff_passives_high
+
+crossings:
+	signoff sim benches/crossings.toml cell critical_row --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossings
 
 unit:
 	$(PYTHON) -m pytest -q tests

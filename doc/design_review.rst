@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before any circuit was designed, by reviewers who read only the specification and
 the plan and worked concrete cases through it. Each finding below was fixed in the plan before design, and each has
 a bench run or test that shows the fix. The figures in the failing cases are the reviewers' hand estimates for the
-plan, not simulations. A second reading of the plan later added the cases C1 to C3.
+plan, not simulations. A second reading of the plan later added the cases C1 to C3. The staged match line was
+reviewed the same way before it was designed (S1 to S5), and the first bank's netlists and benches were read and run
+on copies (K1 to K5).
 
 Findings
 --------
@@ -128,3 +130,102 @@ bank run.
        trimmed error.
      - tests/test_bank_measure.py (a code off the window and a raised fail both fail the run). critical_row's
        errors_trimmed.
+
+Staged match line
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - R0 and R1, held in precharge, never raise miss0, so their en would follow eval2 in every cycle. eval2 switches
+       about 35 fF every cycle and the footer node vg takes about 14 fJ from each stage-2 discharge. Together about
+       0.55 pJ a search against 0.17 pJ budgeted.
+     - eats the energy margin
+     - The replicas take eval2 from their own line (eval2_rep_n in stage_timer), gated by cal, so their en stays low
+       in service. The footer sits beside the sense inverter and en runs on a short local track (4 fF).
+     - bank bench, ``energy_stage_pj`` and ``energy_ml_pj`` at tt on their own supplies; row energy.
+   * - S2
+     - A local inverter in every segment and every latch is about 150 switching inverters, 0.7 to 1.0 pJ, against
+       1.34 pJ removed with the row-long pre_n.
+     - eats the energy margin
+     - One inverter per segment, and one short pre_n (latch_pre_n) for the latch bank, made in phase_driver.
+     - bank runs with and without each change, phase and match-line groups, under Search energy attempts.
+   * - S3
+     - T shares the keeper code, so the stage-2 wait is about 0.85 ns at code 0 but 1.3 ns at code 2. A model using
+       the trimmed code's wait is 18 to 25% high at code 0 at ss.
+     - blocks model_delay
+     - The model computes T's own one-bit discharge at the code compared.
+     - not built yet: the model bench is listed in signoff/pending.
+   * - S4
+     - T, footers, local inverters and stage gates add about 560 MOSFETs to the bank and 130 to critical_row, and
+       three banks with three short runs come near 20 GB.
+     - costs CI
+     - A three-cycle bank run at ss and one critical_row sample were timed on the revised netlist, and the bench
+       limits and CI's parallel runs set from them.
+     - README records each bench's time and memory and CI's wall time and peak.
+   * - S5
+     - A stage-2 one-bit mismatch at tt is T's discharge, the margin, en, the segment and the NOR, about 2.1 ns
+       against the 2 ns stretch row.
+     - stretch row, printed
+     - Stated as expected unmet. critical_row prints both delays and takes the slower.
+     - critical_row, ``eval_segment0_ns``, ``eval_stage2_ns`` and ``eval_ns`` (row eval_tt).
+
+Checked in that review and held: charge sharing from ml into vg leaves ml above 1.1 V at every corner, and only in
+segments that mismatch anyway. An en that rises before a late segment 0 resolves wastes energy but gives no wrong
+flag. cal falling during the replica writes is harmless, and the input latches with a shared pre_n are safe for data
+launched at the falling edge.
+
+First bank
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - R0, all cared and all matching, held at code 0 at every corner, so the window's lower edge was always 0, and
+       with every keeper leg tied off critical_row at ff still passed. Four don't-care cells droop far more than R0
+       ever showed.
+     - blocks a check that the keeper is real
+     - R0 holds the all-match pattern that droops most, every trit X (a segment of 0 to 4 X cells at ff, code 0,
+       drooped 0, 238, 451, 636 and 796 mV in 5 ns in a block run). Own row keeper_strength: R1 still matches at
+       code 7, so the window's upper edge lies inside the codes.
+     - rows keeper_strength (every corner), keeper_hold and keeper_release (tt): critical_row's ``r1_hold_code7``,
+       ``r0_hold_code7`` and ``r1_discharge_code0``.
+   * - K2
+     - The rising-edge gap was not measured; pre at 10% to eval at 10% was 74 ps at ff, and an early search line
+       fights the g reset and the match-line precharge.
+     - eats energy
+     - The bank bench measures the gap from pre below 10% of vdd to the first search line (sl_far included) above
+       10%, in every cycle.
+     - row rising_gap: bank bench, ``rising_gap_ns`` at every corner; tests of the gap in
+       tests/test_bank_measure.py.
+   * - K3
+     - Flags and read bits were judged at vdd/2, so a flag held at 0.45 vdd counted as a clean miss.
+     - hides a weak flag
+     - A flag or read bit counts as correct only within 20% of vdd of its rail at the capture edge.
+     - tests/test_bank_measure.py (flags at 0.45 and 0.7 vdd and read bits off their rail are counted wrong); rows
+       flags and readback.
+   * - K4
+     - The keeper legs of 2 and 4 units were written with m, so each leg drew one mismatch sample.
+     - mis-models the trim
+     - Every leg is written as unit devices in ml_segment, as the layout will draw them.
+     - critical_row, 40 mismatch samples at ss and ff (rows mismatch_trimmed and mismatch_untrimmed).
+   * - K5
+     - tcam_ctrl decoded a z = o = 1 trit as don't-care, so a corrupted word reached the host as X.
+     - hides a corrupted word
+     - tcam_ctrl raises read_error with a read that returns z = o = 1 in any trit.
+     - bank bench (bank_host counts a read with read_error as a read error). The logic bench that drives such a read
+       is not built yet and is listed in signoff/pending.
