@@ -18,11 +18,12 @@ xen_p2 en miss0 en_mid vdd_stage sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 xen_n1 en eval2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, en falls in precharge
 xen_n2 en miss0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, a late miss0 only saves energy
 
-* wires
-cw_miss0 miss0 vss 6f ; sense inverter of segment 0 sits a segment away
-cw_miss1 miss1 vss 1f
-cw_miss2 miss2 vss 1f
-cw_miss3 miss3 vss 6f ; sense inverter of segment 3 sits a segment away
-cw_match match vss 12f ; about 60 um from mid-row to the array edge
-cw_en en vss 4f ; short track to the three footers beside the sense inverters
+* wires, with the word sense at the array edge beside segment 0
+* segment 0 discharges in most searches and the flag in almost every one, so their wires are the short ones
+cw_miss0 miss0 vss 1f
+cw_miss1 miss1 vss 5f ; one segment, about 28 um
+cw_miss2 miss2 vss 9f ; two segments
+cw_miss3 miss3 vss 13f ; three segments
+cw_match match vss 1f
+cw_en en vss 13f ; along the row to the footers of segments 1 to 3
 .ends
