@@ -1,4 +1,4 @@
-.subckt phase_driver clk access cal sl_far wl_far pre pre_rep latch_pre_n eval bl_pre_n vdd vss
+.subckt phase_driver clk access cal sl_far wl_far pre pre_rep latch_pre_n eval eval_wl bl_pre_n vdd vss
 * far-end detector
 xready_p1 ready_mid sl_far vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair keeps the trip low
 xready_p2 ready wl_far ready_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as p1
@@ -46,8 +46,16 @@ xeval_gate_n1 eval_gate clk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xeval_gate_n2 eval_gate pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; wide, eval waits until pre is low
 xeval_buffer_up eval_buffer eval_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; skewed for the rising clock edge
 xeval_buffer_down eval_buffer eval_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
-xeval_up eval eval_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 70 light driver inputs and wire
+xeval_up eval eval_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 50 light driver inputs and wire
 xeval_down eval eval_buffer vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; fast fall, the replicas follow it
+
+* eval for the word-line drivers, in reads and writes only
+xwl_gate_p1 wl_gate eval vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
+xwl_gate_p2 wl_gate access vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as p1
+xwl_gate_n1 wl_gate eval wl_gate_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series
+xwl_gate_n2 wl_gate_mid access vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series
+xeval_wl_up eval_wl wl_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 word-line driver gates and the column wire
+xeval_wl_down eval_wl wl_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall, precharge waits for the word lines
 
 * bit-line precharge, off only in evaluation of an access
 * the gate takes pre_buffer1, an early copy of pre_n, so the bit lines are released well before a word line opens
@@ -62,6 +70,7 @@ xbl_pre_down bl_pre_n bl_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 
 cw_pre pre vss 330f ; 16 rows of 112 um, t, spine and latches, 0.15 ff/um
 cw_pre_rep pre_rep vss 36f ; two rows of 112 um, 0.15 ff/um
 cw_latch_pre_n latch_pre_n vss 35f ; along the latch bank, 0.15 ff/um
-cw_eval eval vss 50f ; both driver rows and the word-line column, 0.15 ff/um
+cw_eval eval vss 35f ; both driver rows, 0.15 ff/um
+cw_eval_wl eval_wl vss 15f ; the word-line column, 0.15 ff/um
 cw_bl_pre_n bl_pre_n vss 17f ; across 16 columns, 0.15 ff/um
 .ends

@@ -112,7 +112,7 @@ def bank():
         out.append(f"xl_{net} {net} pre latch_pre_n {net}_l vdd_periph vss input_latch")
 
     out += ["", "* phases, stage timing and keeper code"]
-    out.append("xphase clk access_l cal_l sl_far wl_far pre pre_rep latch_pre_n eval bl_pre_n vdd_phase vss phase_driver")
+    out.append("xphase clk access_l cal_l sl_far wl_far pre pre_rep latch_pre_n eval eval_wl bl_pre_n vdd_phase vss phase_driver")
     out.append("xstage t_miss eval cal_l eval2_n eval2_rep_n vdd_stage vss stage_timer")
     out.append("xcode code0 code1 code2 ken_n0 ken_n1 ken_n2 vdd_periph vss code_driver")
 
@@ -126,7 +126,7 @@ def bank():
 
     out += ["", "* word-line drivers"]
     for r in range(ROWS + 1):
-        out.append(f"xwl{r} wl_in{r}_l eval wl{r} vdd_periph vss wl_driver")
+        out.append(f"xwl{r} wl_in{r}_l eval_wl wl{r} vdd_periph vss wl_driver")
 
     out += ["", "xarray " + wrap([*(f"wl{r}" for r in range(ROWS + 1)), *columns(), "sl_far", "slb_far", "pre", "pre_rep",
                                   "ken_n0", "ken_n1", "ken_n2", "eval2_n", "eval2_rep_n",
@@ -140,7 +140,7 @@ def bank():
     out.append(f"cw_slb_far slb_far vss {SEARCH_LINE_FF}f")
 
     out += ["", "* replica word line with 64 access gates, raised only in reads and writes"]
-    out.append("xwlr access_l eval wl_far vdd_phase vss wl_driver")
+    out.append("xwlr access_l eval_wl wl_far vdd_phase vss wl_driver")
     out.append("xwlr_load vss wl_far vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42")
     out.append(f"cw_wl_far wl_far vss {WORD_LINE_FF}f")
 
