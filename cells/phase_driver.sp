@@ -1,4 +1,4 @@
-.subckt phase_driver clk access cal sl_far wl_far pre pre_rep latch_pre_n eval eval_wl bl_pre_n vdd vss
+.subckt phase_driver clk access cal we sl_far wl_far pre pre_rep latch_pre_n write_pre write_pre_n eval eval_wl bl_pre_n vdd vss
 * far-end detector
 xready_p1 ready_mid sl_far vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair keeps the trip low
 xready_p2 ready wl_far ready_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as p1
@@ -22,7 +22,7 @@ xpre_buffer2_up pre_buffer2 pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.
 xpre_buffer2_down pre_buffer2 pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed for the rising clock edge
 xpre_buffer3_up pre_buffer3 pre_buffer2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; skewed, drives the pre stage
 xpre_buffer3_down pre_buffer3 pre_buffer2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; skewed, drives the pre stage
-xpre_up pre pre_buffer3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 260 nr gates, 68 local inverters, 88 latches and wire
+xpre_up pre pre_buffer3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 260 nr gates, 68 local inverters, 56 latches and wire
 xpre_down pre pre_buffer3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; fast fall, eval waits for it
 
 * replica rows' pre, follows pre while cal is high and holds them in precharge after
@@ -34,8 +34,17 @@ xpre_rep_n2 pre_rep_mid cal vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 a
 * latch bank pre_n
 xlatch_buffer_up latch_buffer pre_buffer1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; skewed for the rising clock edge
 xlatch_buffer_down latch_buffer pre_buffer1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; skewed for the rising clock edge
-xlatch_pre_n_up latch_pre_n latch_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 88 latch pfets and a short track
+xlatch_pre_n_up latch_pre_n latch_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 56 latch pfets and a short track
 xlatch_pre_n_down latch_pre_n latch_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; start of precharge, not critical
+
+* write-data latch clocks, opened only when a write is launched
+* we comes straight from the logic, launched at the falling edge, so it is steady before pre falls again
+xwrite_gate_p1 write_pre_n pre_buffer2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
+xwrite_gate_p2 write_pre_n we vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as p1
+xwrite_gate_n1 write_pre_n pre_buffer2 write_gate_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series
+xwrite_gate_n2 write_gate_mid we vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two in series
+xwrite_pre_up write_pre write_pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 32 latch nfets and a short track
+xwrite_pre_down write_pre write_pre_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 32 latch nfets and a short track
 
 * eval, held off until pre has fallen
 xclock_up clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one nor input
@@ -70,6 +79,8 @@ xbl_pre_down bl_pre_n bl_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 
 cw_pre pre vss 330f ; 16 rows of 112 um, t, spine and latches, 0.15 ff/um
 cw_pre_rep pre_rep vss 36f ; two rows of 112 um, 0.15 ff/um
 cw_latch_pre_n latch_pre_n vss 35f ; along the latch bank, 0.15 ff/um
+cw_write_pre write_pre vss 17f ; along the 32 write-data latches, 0.15 ff/um
+cw_write_pre_n write_pre_n vss 17f ; along the 32 write-data latches, 0.15 ff/um
 cw_eval eval vss 35f ; both driver rows, 0.15 ff/um
 cw_eval_wl eval_wl vss 15f ; the word-line column, 0.15 ff/um
 cw_bl_pre_n bl_pre_n vss 17f ; across 16 columns, 0.15 ff/um

@@ -105,14 +105,16 @@ def bank():
     out = [MARK, f".subckt tcam_bank {wrap(bank_ports())}", ""]
 
     out.append("* input latches, open while pre is high, on the latch bank's own pre_n")
-    latched = [*(f"key{k}" for k in range(WIDTH)), *(f"care{k}" for k in range(WIDTH)),
-               *(f"wd_z{k}" for k in range(WIDTH)), *(f"wd_o{k}" for k in range(WIDTH)), "we", "access", "cal",
+    latched = [*(f"key{k}" for k in range(WIDTH)), *(f"care{k}" for k in range(WIDTH)), "we", "access", "cal",
                *(f"wl_in{r}" for r in range(ROWS + 1))]
     for net in latched:
         out.append(f"xl_{net} {net} pre latch_pre_n {net}_l vdd_periph vss input_latch")
+    out += ["", "* write-data latches, open only in the precharge before a write"]
+    for net in [*(f"wd_z{k}" for k in range(WIDTH)), *(f"wd_o{k}" for k in range(WIDTH))]:
+        out.append(f"xl_{net} {net} write_pre write_pre_n {net}_l vdd_periph vss input_latch")
 
     out += ["", "* phases, stage timing and keeper code"]
-    out.append("xphase clk access_l cal_l sl_far wl_far pre pre_rep latch_pre_n eval eval_wl bl_pre_n vdd_phase vss phase_driver")
+    out.append("xphase clk access_l cal_l we sl_far wl_far pre pre_rep latch_pre_n write_pre write_pre_n eval eval_wl bl_pre_n vdd_phase vss phase_driver")
     out.append("xstage t_miss eval cal_l eval2_n eval2_rep_n vdd_stage vss stage_timer")
     out.append("xcode code0 code1 code2 ken_n0 ken_n1 ken_n2 vdd_periph vss code_driver")
 
