@@ -3,8 +3,8 @@
 * margin delay after the timing segment's miss
 xdelay1_up t_late_n t_miss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, sets most of the margin
 xdelay1_down t_late_n t_miss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, sets most of the margin
-xdelay2_up t_late t_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives both stage gates
-xdelay2_down t_late t_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives both stage gates
+xdelay2_up t_late t_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; long as well, so the margin holds at ff with a slow miss edge
+xdelay2_down t_late t_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long as well
 
 * eval2 for the table rows, falls with eval
 xrow_p1 eval2_n eval vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ends stage 2 at the falling edge
