@@ -1,7 +1,7 @@
 CORNER ?= tt
 VDD ?=
 TEMP ?=
-JOBS ?= 6
+JOBS ?= 5
 PYTHON ?= python3
 CONFIG := signoff/tcam.toml
 

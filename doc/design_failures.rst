@@ -75,3 +75,19 @@ Bank run over signoff's default time limit
 The first bank run at ss, started beside two other bank runs and two mismatch runs, had not finished after signoff's
 default 30 minutes and gave no figure. A full bank run takes 29 to 31 minutes of transient. The bank bench now sets
 its limit to 55 minutes, twice the projection from a three-cycle run at ss.
+
+Stage margin at ff in the bank
+------------------------------
+
+The first stage_timer delayed T's miss through one inverter of L = 0.65 um and one of L = 0.15 um before the eval2
+gate. critical_row gave a margin of 0.22 ns at ff, but the bank at ff (bank bench, schematic) gave 0.13 ns in the
+calibration search at code 3, where T discharges against a stronger keeper and its miss rises slowly, so the first
+inverter switches before miss reaches vdd/2. The second inverter is now 0.64/0.35 um (pfet) and 0.42/0.35 um (nfet),
+which gives 0.36 ns at ff and 0.64 ns at ss in critical_row at the trimmed code.
+
+Critical-row flags preset to their code
+---------------------------------------
+
+ngspice's ``vector(8)`` holds 0 to 7, not zeros, so a flag vector that an evaluation did not fill read as its own
+index and counted as errors at codes that were never searched. Every vector of the critical-row bench is now
+cleared to zero before the evaluations.

@@ -174,7 +174,8 @@ Staged match line
      - A stage-2 one-bit mismatch at tt is T's discharge, the margin, en, the segment and the NOR, about 2.1 ns
        against the 2 ns stretch row.
      - stretch row, printed
-     - Stated as expected unmet. critical_row prints both delays and takes the slower.
+     - Stated as expected unmet. critical_row prints both delays and takes the slower. The row turned out met
+       (1.91 ns at tt), because the trimmed code moved down from 2 to 1, which speeds every discharge.
      - critical_row, ``eval_segment0_ns``, ``eval_stage2_ns`` and ``eval_ns`` (row eval_tt).
 
 Checked in that review and held: charge sharing from ml into vg leaves ml above 1.1 V at every corner, and only in
@@ -199,9 +200,10 @@ First bank
        with every keeper leg tied off critical_row at ff still passed. Four don't-care cells droop far more than R0
        ever showed.
      - blocks a check that the keeper is real
-     - R0 holds the all-match pattern that droops most, every trit X (a segment of 0 to 4 X cells at ff, code 0,
-       drooped 0, 238, 451, 636 and 796 mV in 5 ns in a block run). Own row keeper_strength: R1 still matches at
-       code 7, so the window's upper edge lies inside the codes.
+     - R0 holds the all-match pattern that droops most, every trit X. In a deck of one ml_segment at ff, code 0,
+       with every column cared (a scratch run on the schematic, not kept), segments of 0 to 4 X cells drooped 0,
+       238, 451, 636 and 796 mV in 5 ns. Own row keeper_strength: R1 still matches at code 7, so the window's upper
+       edge lies inside the codes.
      - rows keeper_strength (every corner), keeper_hold and keeper_release (tt): critical_row's ``r1_hold_code7``,
        ``r0_hold_code7`` and ``r1_discharge_code0``.
    * - K2

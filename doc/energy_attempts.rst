@@ -1,9 +1,14 @@
 Search energy attempts
 ======================
 
-The energy row (at most 40 fJ/bit/search at tt on the half-don't-care table) is not met. This page keeps the record of
-each attempt, measured on the whole bank by the bank bench at tt on the schematic with estimated wire loads, and the
-analysis of what stands in the way. Energy is the bank's supply energy over the 32 searches divided by 32 x 256.
+Search energy is the bank's supply energy over the 32 searches of the half-don't-care table divided by 32 x 256, at
+tt (1.8 V, 27 C). The staged bank measures 35.1 fJ/bit on the schematic with estimated wire loads, against the
+specification's 40 fJ/bit. The plan aimed at 34 fJ/bit on the schematic, so that the extracted segment keeps the row
+with margin, and that aim is not reached. This page keeps the record of each attempt and each change, and the analysis
+of what remains.
+
+Every figure below is one run of the bank bench at tt (``signoff sim signoff/tcam.toml bank --corner tt``) on the
+schematic with estimated wire loads. Group figures are per search.
 
 Attempts
 --------
@@ -11,21 +16,23 @@ Attempts
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
+   * - Step
      - Change
      - Energy (fJ/bit)
      - phase (pJ)
      - search lines (pJ)
      - match lines (pJ)
      - word sense (pJ)
+     - stage (pJ)
      - periphery (pJ)
    * - 1
-     - first cut
+     - first cut, one match line per word
      - 55.4
      - 5.00
      - 2.62
      - 5.45
      - 0.98
+     -
      - 0.14
    * - 2
      - keeper legs on the supply side, sense pfet 0.84 um, periphery trimmed to its budgets
@@ -34,34 +41,128 @@ Attempts
      - 2.56
      - 4.23
      - 0.98
+     -
      - 0.12
+   * - 3a
+     - staged match line (footers, T, stage timer, stage gates) and a local pre_n inverter in each segment
+     - 44.5
+     - 5.01
+     - 2.36
+     - 2.43
+     - 1.01
+     - 0.45
+     - 0.12
+   * - 3b
+     - the latch bank's own short pre_n in place of the row-long pre_n
+     - 39.7
+     - 3.77
+     - 2.37
+     - 2.43
+     - 1.02
+     - 0.45
+     - 0.12
+   * - 3c
+     - R0 and R1 held in precharge after calibration (pre_rep, eval2_rep_n)
+     - 38.4
+     - 3.59
+     - 2.37
+     - 2.37
+     - 1.02
+     - 0.37
+     - 0.12
+   * - 3d
+     - word-line replica raised only in reads and writes
+     - 37.6
+     - 3.38
+     - 2.37
+     - 2.37
+     - 1.02
+     - 0.37
+     - 0.13
+   * - 3e
+     - stage timer's second inverter lengthened (a timing fix, see Design failures)
+     - 37.6
+     - 3.38
+     - 2.37
+     - 2.37
+     - 1.02
+     - 0.37
+     - 0.13
+   * - 3f
+     - word flag sensed at the array edge beside segment 0
+     - 35.8
+     - 3.38
+     - 2.37
+     - 2.33
+     - 0.47
+     - 0.50
+     - 0.13
+   * - 3g
+     - eval to the word-line drivers only in reads and writes
+     - 35.3
+     - 3.25
+     - 2.37
+     - 2.33
+     - 0.47
+     - 0.50
+     - 0.12
+   * - 3h
+     - write-data latches clocked only before a write
+     - 35.1
+     - 3.17
+     - 2.38
+     - 2.33
+     - 0.47
+     - 0.50
+     - 0.13
 
-The group figures are per search. The cell group (SRAM halves) is below 0.001 pJ in every attempt.
+The cell group (SRAM halves) is below 0.001 pJ in every run. Steps 3a to 3c ran on the netlist of step 3d with the
+later changes taken out again in a copy (the replica word line tied to run in every cycle; R0 and R1 on pre and
+eval2_n, with the pre wire estimate back to 364 fF; the latch bank on a pre_n with the old 360 fF wire and its old
+driver). Step 3d is the first staged design as it was committed, step 3h the final design, and steps 3e to 3g ran
+on the final netlist with the later levers taken out in a copy in the same way.
 
-Attempt 2
+Attempt 3
 ---------
 
-Keeper contention was the largest part of the energy of a discharged segment: in a one-row scratch run of the
-schematic at tt, code 2, the keeper drew 57 fJ and the sense inverter 36 fJ of the 87 fJ spent in evaluation. The
-enable legs were moved to the supply side of the shared feedback pfet, so the match line carries one keeper drain in
-place of seven and the node between them stays high, and the sense-inverter pfet was widened to 0.84 um, which raises
-the trip point from 0.83 V to 0.88 V at tt so that miss turns the keeper off sooner. This brought one discharged
-segment from 132 fJ to 103 fJ. A shorter match transistor (L = 0.35 um) and a smaller feedback pfet saved up to 46 fJ
-more but were rejected: both moved the window's upper edge past code 7 at tt, and the shorter match transistor let
-don't-care cells droop 245 mV at ff.
+Attempt 3 is the staged match line of the plan and the levers that followed it, each measured alone.
 
-In the periphery the input latches' pass pfets were shortened to 0.15 um, and the search-line, word-line and enable
-gates and the phase driver's last stages were trimmed to their timing budgets. This saved about 0.27 pJ per cycle in a
-scratch run of the phase driver with the bank's loads at tt, on the schematic.
+Staging (3a) cut the match-line group from 4.23 to 2.43 pJ. On the case table 19.0 segments discharge in an average
+search in place of 46.3, and T adds one discharge in every cycle. The local pre_n inverters (68 of them) and the
+footer nodes stay in the match-line group, and the stage timer and stage gates take 0.45 pJ of their own. The
+row-long pre_n was still in place for the latches, so the phase group did not fall.
+
+The latch bank's own pre_n (3b) removed 360 fF of wire and the large pre_n driver, 1.24 pJ. Holding R0 and R1 in
+precharge after calibration (3c) stopped their g resets, local inverters and stage gates, 0.33 pJ across three
+groups. Raising the replica word line only in reads and writes (3d) saved 0.21 pJ in the phase group. The stage timer's
+second inverter was then lengthened to hold the stage margin at ff (3e), which moved no group by more than 0.01 pJ.
+
+The further levers of the plan were then taken in order:
+
+1. A lighter pre track in the drawn segment. Every 0.1 fF/um less on pre's 2,200 um is about 0.7 pJ. This needs the
+   drawn segment and its extraction, so it was not tried on the schematic, where pre keeps its estimate of
+   0.15 fF/um.
+2. The energy of a discharge above the match line's own CV^2. In a one-segment deck at tt, code 1 (scratch runs, not
+   kept), a discharged segment took 86 fJ: 36 fJ to precharge ml, 23 fJ of keeper current, 20 fJ in the sense
+   inverter and miss, and 7 fJ in the local inverter that every segment spends in every cycle. A wider sense pfet
+   (1.26 and 1.68 um) moved the trip but saved nothing. A 0.84 um feedback pfet saved 9 fJ a discharge (about
+   0.2 pJ a search), but critical_row then found the window at tt running to code 7, so R1 no longer held at code 7
+   and the row keeper_strength failed. The 1.26 um feedback pfet was kept.
+3. The word flag sensed at the array edge beside segment 0 (3f). The flag falls in 15.4 of the 16 words in an average
+   search and segment 0's miss in 11.7, so both now have short wires, while the rarer stage-2 misses and en run
+   along the row. The word-sense group fell by 0.54 pJ and the stage group rose by 0.13 pJ, because en now runs the
+   row (13 fF).
+4. eval to the word-line drivers only in reads and writes (3g), 0.13 pJ.
+5. The write-data latches clocked only in the precharge before a write (3h), 0.06 pJ.
+
+Every lever that can be tried on the schematic has been, and the best figure is 35.1 fJ/bit.
 
 Analysis
 --------
 
-About 3.4 pJ of the phase group at tt is load that no driver sizing changes: the estimated wires of pre and pre_n
-(360 fF each) and eval (50 fF), 2.49 pJ, the 288 g-reset gates, 0.49 pJ, the 72 match-line precharge gates and the
-replica lines. Most of the search-line group is the lines and the g nodes of mismatching cells. About 46 of the 72
-segments discharge in an average search of this table, and each discharge costs at least the match line's CV^2
-(about 40 fJ) and the word flag. The remaining levers are architectural: a match line that does not swing the full
-rail, a g reset that is not driven along every row in every cycle, and search-line gating by don't-care data, which
-the specification names as later work. The estimated wire loads will be replaced by the extracted segment once it is
-drawn.
+Of the 8.98 pJ a search at step 3h, the phase group takes 3.17 pJ, about two thirds of it pre: 330 fF of estimated
+wire, 260 g-reset gates, 68 local inverters and 56 latches, all switched in every cycle. The search-line group,
+2.38 pJ, is the lines with their 19 cells' diffusion and the g nodes of the cells that pass a high line, which any
+search of this cell must charge. The match-line group, 2.33 pJ, is about 20 discharges at 86 fJ plus the local
+inverters. Once the segment is drawn, pre's real track capacitance replaces its estimate, and the first lever above
+is the one left with a figure of the same size as the 1 fJ/bit still missing from the plan's aim.
