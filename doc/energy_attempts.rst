@@ -116,11 +116,13 @@ Attempts
      - 0.50
      - 0.13
 
-The cell group (SRAM halves) is below 0.001 pJ in every run. Steps 3a to 3c ran on the netlist of step 3d with the
-later changes taken out again in a copy (the replica word line tied to run in every cycle; R0 and R1 on pre and
-eval2_n, with the pre wire estimate back to 364 fF; the latch bank on a pre_n with the old 360 fF wire and its old
-driver). Step 3d is the first staged design as it was committed, step 3h the final design, and steps 3e to 3g ran
-on the final netlist with the later levers taken out in a copy in the same way.
+The cell group (SRAM halves) is below 0.001 pJ in every run. Step 3d is the first staged design as it was committed
+and step 3h the final design. The other steps ran on a copy of one of them with the later changes taken out again:
+
+- 3c: step 3d with the replica word line raised in every cycle (its driver's input tied high).
+- 3b: also R0 and R1 on pre and eval2_n, with pre's wire estimate back to 364 fF.
+- 3a: also the latch bank on a pre_n with the old 360 fF wire and its old driver.
+- 3e to 3g: step 3h without the levers that follow each step.
 
 Attempt 3
 ---------

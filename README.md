@@ -54,7 +54,8 @@ memory (CAM) circuits and architectures: a tutorial and survey", section on low-
 ## Results
 
 Every figure below is from the schematic with estimated wire loads and junction areas (no layout is drawn yet), from
-`signoff sim signoff/tcam.toml BENCH --corner C` runs of the final design on 2026-12-20 and 2026-12-21. Corners are tt
+`signoff sim signoff/tcam.toml BENCH --corner C` runs of the final design on 2026-12-20 and 2026-12-21, which the
+whole CI run (`signoff run` on a clean clone) of 2026-12-21 reproduced. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,580 MOSFETs with
 tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
 half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1,
@@ -108,12 +109,13 @@ Run cost, measured on this machine (8 cores):
 | bank, three cycles at ss (for the projection) | 7,568 MOSFETs, first staged netlist | 62 s of transient, projecting 30 minutes for 85 cycles | 5.5 GB |
 | bank, 85 cycles, final design | 7,580 MOSFETs | tt 34.9, ss 36.9, ff 34.5 minutes of transient, three to six other simulations running | 5.6 GB each |
 | critical_row, one sample | 1,405 MOSFETs, 12 evaluations | 75 s alone, 2 to 3 minutes with seven other simulations running | 1.0 GB |
-| whole CI run (.ci/run on a clean clone, `signoff run -j 5`) | | not yet measured on the staged bank | |
+| bank, 85 cycles, in the CI run | 7,580 MOSFETs | tt 34.7, ss 35.8, ff 34.0 minutes of transient | 5.6 GB each |
+| whole CI run (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
 
 The bank bench's time limit is 60 minutes, twice the projection from the three-cycle run. Three bank runs and three
 critical-row runs would come to about 20.6 GB, over the 20 GB allowed for, so CI runs signoff with five simulations at
-once. The whole CI run is over the 30-minute aim, because one bank run takes about 30 minutes on its own and the 80
-mismatch samples share the remaining cores.
+once. The whole CI run takes 60.5 minutes, over the 30-minute aim: the three bank runs take about 35 minutes side by
+side, and most of the 80 mismatch samples of critical_row run after them.
 
 ## Set-up
 
