@@ -68,7 +68,8 @@ Findings
      - Three bank runs and five critical_row runs together passed the machine's 23 GB.
      - puts CI at risk
      - One feedback pfet per segment, critical_row from .ic with the other 15 rows as one m-multiplied device per
-       line, and ``signoff run -j 6``.
+       line, and at most five simulations at once in CI (``signoff run -j 5``, since the staged bank's three runs
+       and three critical_row runs would come to about 20.6 GB).
      - README records the peak memory of a whole CI run.
    * - R8
      - Search energy had no budget, and a bottom-up count reached 39.5 fJ/bit.
@@ -79,7 +80,8 @@ Findings
    * - R9
      - critical_row with replica writes cost 1.6 to 6.7 minutes a sample.
      - puts CI at risk
-     - Rows from .ic, ten evaluations, at most 1,200 MOSFETs. Circuit faults aim at model_delay.
+     - Rows from .ic and no replica writes. The staged critical row has 1,405 MOSFETs and 12 evaluations (S4).
+       Circuit faults aim at model_delay.
      - README records critical_row's MOSFET count and time per sample.
    * - R10
      - A calibration capture on R1's falling flag gave an unknown in the adc bridge and an unknown code on every keeper.
