@@ -4,6 +4,9 @@ TEMP ?=
 JOBS ?= 5
 PYTHON ?= python3
 CONFIG := signoff/tcam.toml
+SEGMENT_CONFIG := signoff/ml_segment.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_LAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 ifeq ($(CORNER),tt)
 VDD_DEFAULT := 1.8
@@ -20,11 +23,13 @@ AT := --at vdd=$(or $(VDD),$(VDD_DEFAULT)) --at temp=$(or $(TEMP),$(TEMP_DEFAULT
 COSIM := build/cosim/bank_host.vvp
 LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_start.inc benches/bank_io.inc benches/critical_row_rows.inc
 
-.PHONY: all build levels check-levels sim mc cell crossings unit test clean
+LAYOUT := build/layout/ml_segment.gds
+
+.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell crossings unit test clean
 
 all: build
 
-build: $(COSIM) levels
+build: $(COSIM) levels layout
 
 $(COSIM): rtl/tcam_ctrl.sv benches/bank_host.sv $(wildcard tests/cases/*)
 	mkdir -p $(dir $@)
@@ -35,6 +40,27 @@ levels:
 
 check-levels: levels
 	git diff --exit-code -- $(LEVELS)
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ml_segment.tcl layout/tcam_cell.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ml_segment.tcl </dev/null
+
+drc: layout
+	signoff run $(SEGMENT_CONFIG) --only drc
+
+lvs: layout
+	signoff run $(SEGMENT_CONFIG) --only lvs
+
+pex: layout
+	signoff run $(SEGMENT_CONFIG) --only pex
+	signoff extract $(SEGMENT_CONFIG) ml_segment
+
+segment: layout
+	signoff sim $(SEGMENT_CONFIG) segment --corner $(CORNER) --out build/signoff/segment-$(CORNER)
+
+layout-png: layout
+	$(PYTHON_LAYOUT) doc/plot_layout.py $(LAYOUT) ml_segment doc/ml_segment_layout.png
 
 sim: build
 	signoff sim $(CONFIG) bank --corner $(CORNER) $(AT) --out build/signoff/sim-$(CORNER)
@@ -47,13 +73,15 @@ cell:
 
 CROSSINGS := ss,ff_low_supply,sf,fs,ss_passives_low,ff_passives_high
 
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml cell critical_row --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossings
+	signoff sim benches/segment_crossings.toml segment --corner $(CROSSINGS) -j 3 --out build/signoff/segment-crossings
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 test: build check-levels unit
+	signoff run $(SEGMENT_CONFIG) -j 3
 	signoff run $(CONFIG) -j $(JOBS)
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending

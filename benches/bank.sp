@@ -41,6 +41,7 @@ xbank clk
 .tran 500p 860n uic
 
 .control
+set num_threads=1
 * keep the analog step control; the bridges only switch at clock edges
 set xtrtol=7
 run

@@ -20,6 +20,7 @@ xtritx 0 supx supx supx supx 0 0 pre supx 0 supx 0 tcam_cell
 .tran 0.1n 20n
 
 .control
+set num_threads=1
 run
 meas tran current_trit0 avg i(vt0) from=10n to=20n
 meas tran current_trit1 avg i(vt1) from=10n to=20n

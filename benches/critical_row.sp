@@ -31,6 +31,7 @@ rkey15 key15_source key15 1k
 .save v(supply) v(sl3) v(slb15) v(match0) v(match16) v(match17) v(t_miss) v(eval2_n)
 
 .control
+set num_threads=1
 let default_code = 2
 let flag_r0 = vector(8) * 0
 let flag_r1 = vector(8) * 0

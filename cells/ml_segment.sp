@@ -30,9 +30,4 @@ xk2d kp ken_n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1
 * sense
 xsp miss ml vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet, so miss rises early and ends keeper contention
 xsn miss ml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light ml
-
-* wires
-cw_ml ml vss 6f ; about 32 um of match line
-cw_vg vg vss 3f ; footer node along the four match sources
-cw_pre_n pre_n vss 1f ; inverter beside the precharge pfet
 .ends

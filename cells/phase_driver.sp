@@ -76,12 +76,12 @@ xbl_pre_up bl_pre_n bl_pre vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as
 xbl_pre_down bl_pre_n bl_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 64 precharge pfets and wire
 
 * wire
-cw_pre pre vss 330f ; 16 rows of 112 um, t, spine and latches, 0.15 ff/um
-cw_pre_rep pre_rep vss 36f ; two rows of 112 um, 0.15 ff/um
+cw_pre pre vss 75f ; outside the drawn segments: gaps between segments, spine and latches, 500 um at 0.15 ff/um
+cw_pre_rep pre_rep vss 4f ; outside the drawn segments of two rows, 25 um at 0.15 ff/um
 cw_latch_pre_n latch_pre_n vss 35f ; along the latch bank, 0.15 ff/um
-cw_write_pre write_pre vss 17f ; along the 32 write-data latches, 0.15 ff/um
-cw_write_pre_n write_pre_n vss 17f ; along the 32 write-data latches, 0.15 ff/um
-cw_eval eval vss 35f ; both driver rows, 0.15 ff/um
+cw_write_pre write_pre vss 21f ; along the 32 write-data latches under 141 um of columns, 0.15 ff/um
+cw_write_pre_n write_pre_n vss 21f ; along the 32 write-data latches under 141 um of columns, 0.15 ff/um
+cw_eval eval vss 44f ; both driver rows under the 141 um of four drawn segments, 0.15 ff/um
 cw_eval_wl eval_wl vss 15f ; the word-line column, 0.15 ff/um
-cw_bl_pre_n bl_pre_n vss 17f ; across 16 columns, 0.15 ff/um
+cw_bl_pre_n bl_pre_n vss 21f ; across the 141 um of 16 columns, 0.15 ff/um
 .ends

@@ -3,8 +3,9 @@ Crossings
 
 The corners of sign-off (tt, ss and ff) pair slow transistors with low supply and cold, and fast transistors with
 high supply and hot. The crossings run the shortest benches at the other ends that the specification's ranges allow,
-outside CI, with ``make crossings``. It runs the cell bench and critical_row (no mismatch) on the schematic with
-estimated wire loads, through benches/crossings.toml, which adds these corners to those of signoff/tcam.toml.
+outside CI, with ``make crossings``. It runs the cell bench and critical_row (no mismatch) through
+benches/crossings.toml, and the segment bench through benches/segment_crossings.toml. Both add the corners of
+benches/crossing_corners.toml to those of their sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -45,14 +46,14 @@ estimated wire loads, through benches/crossings.toml, which adds these corners t
      - 85
      - high
 
-Results
--------
+Cell and critical row
+---------------------
 
 Every corner passed: R0 matched and R1 missed at the trimmed code, the table row missed with one trit inverted in
 segment 0 and in segment 3, the keeper's polarity and strength rows held, and no code change was needed. The figures
-are from one ``make crossings`` run of the final design on 2026-12-21 (schematic, estimated wire loads). An
-earlier run on the first staged design, before the stage timer and the word-sense wires changed, passed at every
-corner too.
+are from one ``make crossings`` run of the staged design on 2026-12-21, before the segment was drawn (schematic,
+estimated wire loads). An earlier run on the first staged design, before the stage timer and the word-sense wires
+changed, passed at every corner too. These two benches have not been run at the crossings on the extracted segment.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,62 @@ The window is widest at sf, where the slow nfet match device meets the fast pfet
 The default code 2 lies inside every window, at its upper edge at fs. The two passive crossings
 give the same figures as ss and ff, because the cell and critical-row benches hold no kit resistor or capacitor (their
 wire loads are estimates). The bank bench, which runs for about 35 minutes a corner, is not run at the crossings.
+
+Segment
+-------
+
+The segment bench runs the drawn segment alone on its extracted netlist as a stage-2 segment, with its own keeper
+trim, then all-match, the eight one-bit mismatches, all X and a multi-bit mismatch at the trimmed code. Every corner
+passed with no sense error. The figures are from one run of
+``signoff sim benches/segment_crossings.toml segment`` at these corners on 2026-12-21 (extracted segment).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window
+     - Trimmed code
+     - Errors
+     - Droop (mV)
+     - Slowest one-bit discharge (ns)
+   * - ss
+     - 0 to 3
+     - 1
+     - 0
+     - 9.2
+     - 2.61
+   * - ff_low_supply
+     - 0 to 3
+     - 1
+     - 0
+     - 5.9
+     - 2.10
+   * - sf
+     - 0 to 6
+     - 3
+     - 0
+     - 7.8
+     - 2.35
+   * - fs
+     - 0 to 2
+     - 1
+     - 0
+     - 5.2
+     - 2.11
+   * - ss_passives_low
+     - 0 to 3
+     - 1
+     - 0
+     - 9.2
+     - 2.61
+   * - ff_passives_high
+     - 0 to 3
+     - 1
+     - 0
+     - 6.6
+     - 1.83
+
+The discharge time runs from the mismatching search line at half vdd to miss at half vdd, so it holds the 1.2 ns
+wait of a stage-2 segment for eval2. The window follows the same pattern as in critical_row, widest at sf and
+narrowest at fs. The passive crossings give the figures of ss and ff: the extracted capacitors are fixed values,
+which the corner's capacitor setting does not scale.

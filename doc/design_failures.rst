@@ -91,3 +91,25 @@ Critical-row flags preset to their code
 ngspice's ``vector(8)`` holds 0 to 7, not zeros, so a flag vector that an evaluation did not fill read as its own
 index and counted as errors at codes that were never searched. Every vector of the critical-row bench is now
 cleared to zero before the evaluations.
+
+Cell state set by name on the extracted segment
+-----------------------------------------------
+
+The bank and critical-row benches preset every cell with ``.ic v(xrow0.xseg0.xc0.z)=...``, the schematic's
+hierarchy. Once the segment was simulated as extracted, ngspice stopped on an ``.ic`` syntax error at the first line,
+because the extracted segment is flat and the cell's node is the segment's own net ``xc0_z``. The netlist writer now
+names the nodes of the extracted segment, so these benches run only on the drawn segment (``make layout`` first).
+
+Keeper legs in two rows
+-----------------------
+
+The first drawn segment placed the seven keeper legs in two rows, the four legs of bit 2 below and the three others
+above and mirrored, to keep the segment under 29 um wide. The codes then had no common centroid, and a vertical
+gradient would have moved the code steps apart. The legs now sit in one row in one orientation, interleaved.
+
+Two solver threads per simulation
+---------------------------------
+
+critical_row, the cell bench and the bank bench did not set ``num_threads``, and ngspice ran two OpenMP threads for
+each of them (36 s of CPU in 19 s for the segment bench), so five simulations in CI asked for ten threads on eight
+cores. Every deck now sets ``num_threads=1``.

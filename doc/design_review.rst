@@ -225,7 +225,8 @@ First bank
    * - K4
      - The keeper legs of 2 and 4 units were written with m, so each leg drew one mismatch sample.
      - mis-models the trim
-     - Every leg is written as unit devices in ml_segment, as the layout will draw them.
+     - Every leg is written as unit devices in ml_segment and drawn as unit devices in one row, in one orientation,
+       interleaved as bits 2 1 2 0 2 1 2 (layout/ml_segment.tcl).
      - critical_row, 40 mismatch samples at ss and ff (rows mismatch_trimmed and mismatch_untrimmed).
    * - K5
      - tcam_ctrl decoded a z = o = 1 trit as don't-care, so a corrupted word reached the host as X.
