@@ -51,9 +51,9 @@ Cell and critical row
 
 Every corner passed: R0 matched and R1 missed at the trimmed code, the table row missed with one trit inverted in
 segment 0 and in segment 3, the keeper's polarity and strength rows held, and no code change was needed. The figures
-are from one ``make crossings`` run of the staged design on 2026-12-21, before the segment was drawn (schematic,
-estimated wire loads). An earlier run on the first staged design, before the stage timer and the word-sense wires
-changed, passed at every corner too. These two benches have not been run at the crossings on the extracted segment.
+are from one ``make crossings`` run of the final design on 2026-12-21, on the extracted segment and cell (the other
+blocks on the schematic with estimated wire loads). The runs on the schematic, before the segment was drawn, passed at
+every corner too.
 
 .. list-table::
    :header-rows: 1
@@ -66,52 +66,53 @@ changed, passed at every corner too. These two benches have not been run at the 
      - Stage margin (ns)
      - Leakage per cell (nA)
    * - ss
-     - 0 to 3
+     - 0 to 2
      - 1
      - 0, 0
-     - 1.03, 2.87
+     - 1.18, 3.34
      - 0.64
      - 0.026
    * - ff_low_supply
-     - 0 to 3
+     - 0 to 2
      - 1
      - 0, 0
-     - 0.83, 2.06
+     - 0.93, 2.36
      - 0.50
      - 0.153
    * - sf
-     - 0 to 6
-     - 3
+     - 0 to 5
+     - 2
      - 0, 0
-     - 0.90, 2.26
-     - 0.46
+     - 0.89, 2.39
+     - 0.47
      - 0.037
    * - fs
      - 0 to 2
      - 1
      - 0, 0
-     - 0.83, 2.04
-     - 0.45
+     - 0.93, 2.35
+     - 0.46
      - 0.037
    * - ss_passives_low
-     - 0 to 3
+     - 0 to 2
      - 1
      - 0, 0
-     - 1.03, 2.87
+     - 1.18, 3.34
      - 0.64
      - 0.026
    * - ff_passives_high
      - 0 to 3
      - 1
      - 0, 0
-     - 0.61, 1.48
-     - 0.36
+     - 0.70, 1.71
+     - 0.37
      - 0.200
 
-The window is widest at sf, where the slow nfet match device meets the fast pfet keeper legs, and narrowest at fs.
-The default code 2 lies inside every window, at its upper edge at fs. The two passive crossings
-give the same figures as ss and ff, because the cell and critical-row benches hold no kit resistor or capacitor (their
-wire loads are estimates). The bank bench, which runs for about 35 minutes a corner, is not run at the crossings.
+The window is widest at sf, where the slow nfet match device meets the fast pfet keeper legs, and narrowest at fs and
+at the low-supply corners. The default code 2 lies inside every window, at its upper edge at ss, fs and
+ff_low_supply. The two passive crossings give the same figures as ss and ff, because these benches hold no kit
+resistor or capacitor, and the extracted capacitors are fixed values that the corner's capacitor setting does not
+scale. The bank bench, which runs for about 45 minutes a corner, is not run at the crossings.
 
 Segment
 -------
@@ -135,36 +136,36 @@ passed with no sense error. The figures are from one run of
      - 1
      - 0
      - 9.2
-     - 2.61
+     - 2.60
    * - ff_low_supply
      - 0 to 3
      - 1
      - 0
-     - 5.9
-     - 2.10
+     - 5.0
+     - 2.09
    * - sf
      - 0 to 6
      - 3
      - 0
-     - 7.8
-     - 2.35
+     - 6.8
+     - 2.34
    * - fs
      - 0 to 2
      - 1
      - 0
      - 5.2
-     - 2.11
+     - 2.10
    * - ss_passives_low
      - 0 to 3
      - 1
      - 0
      - 9.2
-     - 2.61
+     - 2.60
    * - ff_passives_high
      - 0 to 3
      - 1
      - 0
-     - 6.6
+     - 5.4
      - 1.83
 
 The discharge time runs from the mismatching search line at half vdd to miss at half vdd, so it holds the 1.2 ns

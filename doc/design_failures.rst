@@ -113,3 +113,12 @@ Two solver threads per simulation
 critical_row, the cell bench and the bank bench did not set ``num_threads``, and ngspice ran two OpenMP threads for
 each of them (36 s of CPU in 19 s for the segment bench), so five simulations in CI asked for ten threads on eight
 cores. Every deck now sets ``num_threads=1``.
+
+Bit lines pulled down by the search lines
+-----------------------------------------
+
+The first extracted bank run gave bitline_hold 1384 mV at ss against 1500 mV. The search lines ran on metal2 0.46 um
+from the inner bit lines (blz_n and blo_n), with 0.42 fF of coupling in every row, and when a search line fell in
+0.2 ns at the start of precharge it pulled its neighbour 230 mV down before the bit-line precharge pfet restored it.
+The search lines now run on metal3, 0.5 um to the side of the bit lines, with 0.10 fF a row, and the lowest bit line
+at ss is 1560 mV.

@@ -2,13 +2,15 @@ Search energy attempts
 ======================
 
 Search energy is the bank's supply energy over the 32 searches of the half-don't-care table divided by 32 x 256, at
-tt (1.8 V, 27 C). The staged bank measures 35.1 fJ/bit on the schematic with estimated wire loads, against the
-specification's 40 fJ/bit. The plan aimed at 34 fJ/bit on the schematic, so that the extracted segment keeps the row
-with margin, and that aim is not reached. This page keeps the record of each attempt and each change, and the analysis
-of what remains.
+tt (1.8 V, 27 C). With the drawn segment extracted, the staged bank measures 40.9 fJ/bit against the specification's
+40 fJ/bit, so the row is not met and stays on the pending list with this figure. On the schematic with estimated wire
+loads it measured 35.1 fJ/bit. The plan aimed at 34 fJ/bit on the schematic, to keep the row with margin once the
+segment was extracted, and that aim was not reached. This page keeps the record of each attempt and each change, and
+the analysis of what remains.
 
-Every figure below is one run of the bank bench at tt (``signoff sim signoff/tcam.toml bank --corner tt``) on the
-schematic with estimated wire loads. Group figures are per search.
+Every figure below is one run of the bank bench at tt (``signoff sim signoff/tcam.toml bank --corner tt``). Steps 1
+to 3h ran on the schematic with estimated wire loads, steps 4a and 4b on the extracted segment with the other blocks
+on the schematic. Group figures are per search.
 
 Attempts
 --------
@@ -115,6 +117,24 @@ Attempts
      - 0.47
      - 0.50
      - 0.13
+   * - 4a
+     - drawn segment extracted, search lines on metal2
+     - 41.6
+     - 3.84
+     - 2.98
+     - 2.64
+     - 0.47
+     - 0.59
+     - 0.13
+   * - 4b
+     - search lines on metal3, footer track narrowed
+     - 40.9
+     - 3.83
+     - 2.82
+     - 2.64
+     - 0.47
+     - 0.59
+     - 0.13
 
 The cell group (SRAM halves) is below 0.001 pJ in every run. Step 3d is the first staged design as it was committed
 and step 3h the final design. The other steps ran on a copy of one of them with the later changes taken out again:
@@ -168,3 +188,40 @@ wire, 260 g-reset gates, 68 local inverters and 56 latches, all switched in ever
 search of this cell must charge. The match-line group, 2.33 pJ, is about 20 discharges at 86 fJ plus the local
 inverters. Once the segment is drawn, pre's real track capacitance replaces its estimate, and the first lever above
 is the one left with a figure of the same size as the 1 fJ/bit still missing from the plan's aim.
+
+Attempt 4
+---------
+
+Attempt 4 is the drawn segment. Its first extraction (4a) gave pre 6.68 fF a segment against the 4.2 fF that the
+estimate of 0.15 fF/um had given a quarter row, because the minimum-width metal1 track has about 0.2 fF/um, 2.8 fF of
+it to the substrate, and because the seven keeper legs in one row make the segment 33.9 um long. The search lines
+extracted to 1.21 fF a row against 0.78 fF, 0.42 fF of it to the neighbouring bit line. Together with the wire left
+outside the segments, the phase group rose by 0.67 pJ and the search-line group by 0.60 pJ.
+
+The search lines were then moved to metal3 (4b), 0.5 um to the side of the metal2 bit lines and 0.98 um from each
+other, and the footer track vg was narrowed to the minimum and moved away from the word line. The coupling to the bit
+line fell from 0.42 to 0.10 fF a row, which also ended a 230 mV dip of the bit lines at ss, and the search lines fell
+to 1.07 fF a row, of which 0.35 fF now couples the two lines of a column. vg fell from 6.89 to 6.16 fF. The
+search-line group fell by 0.16 pJ and the total to 40.9 fJ/bit.
+
+pre was also drawn on metal4 over the whole segment (scratch layout, not kept). Magic's extraction gives a
+minimum-width metal4 line about the same edge capacitance to the substrate as metal1 (36.7 against 40.6 aF/um), and
+the via stacks and the crossings over the search lines added the rest back, so pre extracted to 6.66 fF against 6.62
+fF. No bank run was made, and the track stayed on metal1.
+
+Analysis on the extracted segment
+---------------------------------
+
+Of the 10.47 pJ of a search at step 4b, the phase group takes 3.83 pJ. pre carries 424 fF of extracted track in the
+64 table segments and 75 fF of estimated wire outside them, besides 260 g-reset gates and 68 local inverters. The
+search-line group, 2.82 pJ, is now mostly the lines' own 19 rows of 1.07 fF and the comparison devices and g nodes on
+them. The 0.9 fJ/bit still missing is 0.23 pJ a search. The levers left untried are:
+
+1. A compact cell. The cell is 5.48 by 6.13 um because every device is its own generator instance with its own
+   diffusion and the inner gates of the storage pairs are cut and rejoined. Shared diffusions would shorten pre, the
+   word line and the match line across the cell and the search lines down it, roughly in proportion to the cell's
+   width and height. This is the largest lever left, and it means redrawing the cell.
+2. The keeper legs above pre in the periphery, which shortens the segment by about 1 um and pre's run across the
+   periphery with it, about 0.05 pJ.
+3. pre brought to each segment by a vertical spine per segment column, so that it no longer crosses the 12 um
+   periphery of every segment along the row, about 0.1 pJ.

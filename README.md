@@ -42,8 +42,8 @@ memory (CAM) circuits and architectures: a tutorial and survey", section on low-
 
 | Block | File | Function |
 |---|---|---|
-| tcam_cell | cells/tcam_cell.sp | 16T cell, its match transistor's source on the segment's footer node vg |
-| ml_segment | cells/ml_segment.sp | four cells, footer, local pre_n inverter, precharge, keeper legs of 1, 2 and 4 unit devices with one feedback pfet, sense inverter |
+| tcam_cell | cells/tcam_cell.sp, layout/tcam_cell.tcl | 16T cell, its match transistor's source on the segment's footer node vg |
+| ml_segment | cells/ml_segment.sp, layout/ml_segment.tcl | four cells, footer, local pre_n inverter, precharge, keeper legs of 1, 2 and 4 unit devices with one feedback pfet, sense inverter |
 | word_sense | cells/word_sense.sp | NOR of the four miss signals, and the stage gate that drives en for segments 1 to 3 |
 | stage_timer | cells/stage_timer.sp | eval2_n for the table rows and eval2_rep_n for R0 and R1, a margin after T's miss, ending with eval |
 | phase_driver | cells/phase_driver.sp | pre, pre_rep (R0 and R1, held high once cal falls), eval, eval_wl (reads and writes), bl_pre_n, latch clocks |
@@ -51,71 +51,117 @@ memory (CAM) circuits and architectures: a tutorial and survey", section on low-
 | tcam_row, tcam_array, tcam_bank | cells/ | regular levels, written by `python3 -m tcam.netlist` |
 | tcam_ctrl | rtl/tcam_ctrl.sv | host port and calibration logic |
 
+## Layout
+
+ml_segment is drawn in Magic by layout/ml_segment.tcl, which places the kit's device generators and wires them, and
+which draws tcam_cell first from layout/tcam_cell.tcl. `make layout` writes both to build/layout/. The four cells
+abut in one orientation. Each cell carries six horizontal metal1 tracks (vddc, pre, vss, wl, vg and ml), four
+vertical metal2 bit lines (blz, blz_n, blo_n, blo) and two vertical metal3 search lines (sl, slb), which sit 0.5 um to
+the side of the bit lines so that a falling search line does not pull a bit line down. The periphery sits to the left of cell 0 on its own nwell
+(vdd), 1.27 um clear of the cells' nwell (vddc). The seven keeper legs stand in one row in one orientation, interleaved
+as bits 2 1 2 0 2 1 2 so that every weight is centred on the middle leg, with the feedback pfet at the cell end. pre
+runs as one minimum-width metal1 track through the periphery and the cells, and carries only the gates of the four
+g resets and the local pre_n inverter.
+
+![ml_segment as drawn](doc/ml_segment_layout.png)
+
+doc/ml_segment_layout.png is written by `make layout-png` (doc/plot_layout.py, KLayout's Python module).
+
+| Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
+|---|---|---|---|
+| tcam_cell | 5.48 x 6.13 | 33.59 | 14.1 |
+| ml_segment | 33.93 x 6.13 | 207.99 | 73.7 |
+
+Area and wiring capacitance are the figures that `signoff run signoff/ml_segment.toml` reports (ml_segment.area_um2,
+ml_segment.wiring_fF). The extracted capacitance of the segment's nets, summed from build/extracted/ml_segment.spice,
+against the estimates of the schematic that it replaces:
+
+| Net | Schematic estimate | Extracted, one segment (fF) |
+|---|---|---|
+| pre | 4.2 fF, 28 um at 0.15 fF/um, a quarter of a 112 um row | 6.62 |
+| ml | 6 fF | 6.68 |
+| vg | 3 fF | 6.16 |
+| pre_n | 1 fF | 0.70 |
+| sl, slb, one row | 0.78 fF, a share of 14 fF a column | 1.07 |
+| wl | 4.25 fF, a quarter of 17 fF a row | 6.90 |
+
+Every bench simulates the extracted segment (capacitance only). The wire estimates that remain in the other blocks and
+in tcam/netlist.py cover only the wire outside the segment, for an array of abutted rows 6.13 um high with the
+segments 35.2 um apart, and each says so beside its value.
+
 ## Results
 
-Every figure below is from the schematic with estimated wire loads and junction areas (no layout is drawn yet), from
-`signoff sim signoff/tcam.toml BENCH --corner C` runs of the final design on 2026-12-20 and 2026-12-21, which the
-whole CI run (`signoff run` on a clean clone) of 2026-12-21 reproduced. Corners are tt
-(1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,580 MOSFETs with
-tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
+The figures below come from the drawn segment, extracted (capacitance only), with the other blocks on the schematic
+with junction areas and estimated wire loads outside the segment. They are from `signoff sim signoff/tcam.toml BENCH
+--corner C` and `signoff sim signoff/ml_segment.toml segment --corner C` runs of the final design on 2026-12-21.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,580
+MOSFETs with tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
 half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1,
-T with the stage timer and one table row, and runs 40 fixed-seed mismatch samples at ss and at ff.
+T with the stage timer and one table row, and runs 40 fixed-seed mismatch samples at ss and at ff. The segment bench
+runs one drawn segment alone as a stage-2 segment. The cell bench runs the extracted cell.
 
 | Figure (bench) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Match flags correct of 512, within 20% of vdd of the rail (bank) | 512 | 512 | 512 | 512 |
 | Words read back of 16 (bank) | 16 | 16 | 16 | 16 |
-| Search time, ns (bank) | at most 4 | 2.16 | 3.22 | 1.68 |
-| Search energy, fJ/bit/search (bank) | at most 40 at tt | 35.1 | 27.3 | 51.0 |
-| All-match droop after trim, mV (bank) | at most 300 at ff | 2.1 | 1.7 | 85.5 |
+| Search time, ns (bank) | at most 4 | 2.50 | 3.72 | 1.92 |
+| Search energy, fJ/bit/search (bank) | at most 40 at tt | 40.9, not met | 31.9 | 58.2 |
+| All-match droop after trim, mV (bank) | at most 300 at ff | 104.3 | 72.0 | 128.0 |
+| Sense errors after the segment's own trim (segment) | 0 | 0 | 0 | 0 |
 | Sense errors after trim, 40 mismatch samples (critical_row) | 0 at ss and ff | | 0 | 0 |
 | Sense errors at the default code, 40 samples (critical_row) | printed | | 0 | 0 |
-| Single-mismatch evaluation, slower of segment 0 and segment 3, ns (critical_row) | at most 2 at tt (stretch) | 1.91 | 2.87 | 1.48 |
+| Single-mismatch evaluation, slower of segment 0 and segment 3, ns (critical_row) | at most 2 at tt (stretch) | 2.22, not met | 3.34 | 1.71 |
 | Standby leakage per cell, nA (cell) | at most 1 at ff (stretch) | 0.033 | 0.026 | 0.200 |
-| Trimmed code, window (bank) | | 1, 0 to 3 | 1, 0 to 3 | 1, 0 to 3 |
-| Stage margin, T's miss to eval2, ns (bank) | at least 0.2 | 0.43 | 0.61 | 0.34 |
-| Rising-edge gap, pre low to the first search line, ns (bank) | positive | 0.24 | 0.40 | 0.16 |
-| Falling-edge gap, ns (bank) | positive | 0.48 | 0.78 | 0.36 |
-| Read margin to the falling edge, ns (bank) | positive | 3.87 | 3.30 | 4.14 |
-| Lowest bit line over the 32 searches, mV (bank) | at least 1500 | 1800 | 1620 | 1980 |
+| Trimmed code, window (bank) | | 1, 0 to 3 | 1, 0 to 2 | 1, 0 to 3 |
+| Stage margin, T's miss to eval2, ns (bank) | at least 0.2 | 0.43 | 0.60 | 0.33 |
+| Rising-edge gap, pre low to the first search line, ns (bank) | positive | 0.23 | 0.40 | 0.16 |
+| Falling-edge gap, ns (bank) | positive | 0.51 | 0.81 | 0.38 |
+| Read margin to the falling edge, ns (bank) | positive | 3.74 | 3.07 | 4.04 |
+| Lowest bit line over the 32 searches, mV (bank) | at least 1500 | 1733 | 1560 | 1908 |
 
-The stretch row eval_tt was expected to be lost with staging, because a stage-2 mismatch waits for T. It is met at
-tt (1.91 ns) because the trimmed code moved down from 2 to 1, which speeds every discharge. In critical_row (plain
-runs) the single-mismatch evaluation in segment 0 is 0.76, 1.03 and 0.61 ns at tt, ss and ff, R0 holds at code 7, R1
-discharges at code 0 and still matches at code 7 at every corner, and the stage margin is 0.44, 0.64 and 0.36 ns. Over
-the 40 mismatch samples at each of ss and ff the window's upper edge lies at code 2 or 3, its lower edge at 0 (once 1
-at ff), the trimmed code is 1 (once 2 at ff), and the stage margin is at least 0.36 ns. The crossings (slow and cold,
+The energy row is not met: 40.9 fJ/bit at tt against 40. It stays on the pending list with this figure, and the four
+attempts, the analysis and the levers left untried are recorded under Search energy attempts in doc/. The stretch row
+eval_tt is lost too, 2.22 ns against 2, because a stage-2 mismatch waits for T, whose discharge slowed with the
+extracted match line (it was 1.91 ns on the schematic). Both stood at 35.1 fJ/bit and 1.91 ns on the schematic with
+estimated wire loads.
+
+In critical_row (plain runs) the single-mismatch evaluation in segment 0 is 0.86, 1.18 and 0.70 ns at tt, ss and ff,
+R0 holds at code 7, R1 discharges at code 0 and still matches at code 7 at every corner, and the stage margin is 0.45,
+0.64 and 0.37 ns. Over the 40 mismatch samples at each of ss and ff the window's lower edge lies at code 0, its upper
+edge at 2 (ss) or at 2 or 3 (ff), the trimmed code is 1, and the stage margin is at least 0.36 ns. The segment bench
+finds the window 0 to 3 and code 1 at every corner, with a droop of 6.1, 9.2 and 5.4 mV and a slowest one-bit
+discharge of 2.07, 2.60 and 1.83 ns (the latter includes its 1.2 ns wait for eval2). The crossings (slow and cold,
 fast and hot at 1.62 V, sf, fs, and the passives against the transistors) are recorded in doc/crossings.rst.
 
-Search energy per search at tt, by supply group of the bank bench (bank, tt, schematic):
+Search energy per search at tt, by supply group of the bank bench (bank, tt, extracted segment):
 
-| Group | Plan (pJ) | Measured (pJ) |
-|---|---|---|
-| phase distribution, replicas and latch clocks (phase_driver) | 3.25 | 3.17 |
-| search lines, their drivers and the g nodes of mismatching cells (sl_driver) | 2.45 | 2.38 |
-| match lines, keepers, sense inverters, local pre_n inverters and footer nodes (ml_segment, T) | 2.5 | 2.33 |
-| word sense (0.47) and stage timer with stage gates (0.50) | 1.33 | 0.97 |
-| code driver, word lines, bit lines, input latches, SRAM halves | 0.12 | 0.13 |
-| total | 9.65 | 8.98 (35.1 fJ/bit) |
+| Group | Plan (pJ) | Schematic (pJ) | Extracted (pJ) |
+|---|---|---|---|
+| phase distribution, replicas and latch clocks (phase_driver) | 3.25 | 3.17 | 3.83 |
+| search lines, their drivers and the g nodes of mismatching cells (sl_driver) | 2.45 | 2.38 | 2.82 |
+| match lines, keepers, sense inverters, local pre_n inverters and footer nodes (ml_segment, T) | 2.5 | 2.33 | 2.64 |
+| word sense and stage timer with stage gates | 1.33 | 0.97 | 1.06 |
+| code driver, word lines, bit lines, input latches, SRAM halves | 0.12 | 0.13 | 0.13 |
+| total | 9.65 | 8.98 (35.1 fJ/bit) | 10.47 (40.9 fJ/bit) |
 
-The energy row is met on the schematic, 35.1 fJ/bit against 40. The plan aimed at 34 fJ/bit to leave margin for the
-extracted segment, and that aim is not reached: every change and lever, with its own bank run, is recorded under
-Search energy attempts in doc/.
+pre's track in the drawn segment (6.62 fF a segment, 0.2 fF/um) and the search lines (1.07 fF a row) are heavier than
+their estimates (0.15 fF/um and 0.78 fF a row), which accounts for most of the rise.
 
 Run cost, measured on this machine (8 cores):
 
 | Run | Size | Time | Memory |
 |---|---|---|---|
-| bank, three cycles at ss (for the projection) | 7,568 MOSFETs, first staged netlist | 62 s of transient, projecting 30 minutes for 85 cycles | 5.5 GB |
-| bank, 85 cycles, final design | 7,580 MOSFETs | tt 34.9, ss 36.9, ff 34.5 minutes of transient, three to six other simulations running | 5.6 GB each |
-| critical_row, one sample | 1,405 MOSFETs, 12 evaluations | 75 s alone, 2 to 3 minutes with seven other simulations running | 1.0 GB |
-| bank, 85 cycles, in the CI run | 7,580 MOSFETs | tt 34.7, ss 35.8, ff 34.0 minutes of transient | 5.6 GB each |
-| whole CI run (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
+| bank, 85 cycles, on the schematic before the segment was drawn | 7,580 MOSFETs | tt 34.9, ss 36.9, ff 34.5 minutes of transient, three to six other simulations running | 5.6 GB each |
+| bank, 85 cycles, extracted segment | 7,580 MOSFETs, 36,900 extracted capacitors in 73 segments | tt 46.7, ss 47.5, ff 46.6 minutes of transient, three to six other simulations running | 5.6 GB each |
+| critical_row, one sample, extracted segment | 1,405 MOSFETs, 12 evaluations | 60 s alone, 2 to 3 minutes with seven other simulations running | 1.0 GB |
+| segment bench, extracted segment | 78 MOSFETs and the drivers, 27 transients | 25 s | 0.15 GB |
+| DRC, LVS and extraction of tcam_cell and ml_segment (signoff) | | about 10 s | |
+| whole CI run on the schematic (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
 
-The bank bench's time limit is 60 minutes, twice the projection from the three-cycle run. Three bank runs and three
-critical-row runs would come to about 20.6 GB, over the 20 GB allowed for, so CI runs signoff with five simulations at
-once. The whole CI run takes 60.5 minutes, over the 30-minute aim: the three bank runs take about 35 minutes side by
-side, and most of the 80 mismatch samples of critical_row run after them.
+Each ngspice run uses one thread. The extracted segment adds coupling capacitors between the segment's nets, which
+lengthens the bank run by about a third, so the bank bench's time limit is 90 minutes, about twice the longest run.
+Three bank runs and three critical-row runs would come to about 20.6 GB, over the 20 GB allowed for, so CI runs
+signoff with five simulations at once.
 
 ## Set-up
 
@@ -126,22 +172,29 @@ make test
 
 `make sim CORNER=tt VDD=1.8 TEMP=27` runs the whole bank on transistors at one corner (VDD and TEMP default to the
 corner's own values) and prints every figure. `signoff sim` exits non-zero when any row at that corner is missed, so
-make then ends with Error 1 after the figures. `make test` builds the logic for the co-simulation, checks the
-generated netlists, runs the unit tests, runs `signoff run` on signoff/tcam.toml and prints signoff/pending.
+make then ends with Error 1 after the figures. `make test` builds the logic for the co-simulation and the layout,
+checks the generated netlists, runs the unit tests, runs `signoff run` on signoff/ml_segment.toml (DRC, LVS and
+extraction of the drawn segment, the segment bench and the planted layout fault) and on signoff/tcam.toml, and prints
+signoff/pending.
 
 | Target | What it runs |
 |---|---|
-| `make build` | the Icarus image of the logic for the co-simulation and the generated netlists |
+| `make build` | the Icarus image of the logic for the co-simulation, the generated netlists and the layout |
+| `make layout` | the drawn tcam_cell and ml_segment, into build/layout/ |
+| `make drc`, `make lvs`, `make pex` | signoff's DRC, LVS and extraction of the drawn cells (signoff/ml_segment.toml); pex also writes build/extracted/ml_segment.spice |
+| `make segment CORNER=C` | the segment bench on the extracted segment at one corner |
+| `make layout-png` | doc/ml_segment_layout.png from the layout |
 | `make sim CORNER=C` | the bank bench at one corner |
 | `make mc CORNER=C` | critical_row with its 40 fixed-seed mismatch samples |
 | `make cell CORNER=C` | the cell's standby leakage |
-| `make crossings` | the cell and critical_row at the crossing corners of benches/crossings.toml (outside CI) |
+| `make crossings` | the cell, critical_row and segment benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
 | `make unit` | the unit tests of the measurement, the case table and the netlist writer |
-| `make test` | build, the check of the generated netlists, the unit tests and `signoff run` |
+| `make test` | build, the check of the generated netlists, the unit tests and `signoff run` on both configurations |
 | `make clean` | removes build/ |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 (with XSPICE and
-Icarus co-simulation), Icarus Verilog 13 and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+Icarus co-simulation), Icarus Verilog 13, Magic 8.3 and the SKY130 PDK under `$PDK_ROOT`; `make layout-png` also
+needs a Python with KLayout's module (`$PYTHON_EXE`). Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until then `signoff run` ends with `SIGNOFF OPEN`, and every open row is listed with its
 reason in signoff/pending.
 
