@@ -1,5 +1,9 @@
 segment: keeper trim of one stage-2 match-line segment, then all-match, one-bit, don't-care and multi-bit searches at the trimmed code
 
+* drivers and load of the bench, from the blocks' schematics
+.include cells/sl_driver.sp
+.include cells/word_sense.sp
+
 vsupply supply 0 {vdd}
 
 * phases through 100 ohm with 150 ps edges

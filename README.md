@@ -98,7 +98,8 @@ Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank
 MOSFETs with tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
 half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1,
 T with the stage timer and one table row, and runs 40 fixed-seed mismatch samples at ss and at ff. The segment bench
-runs one drawn segment alone as a stage-2 segment. The cell bench runs the extracted cell.
+runs one drawn segment alone as a stage-2 segment, driven by sl_driver and loaded by word_sense, which the deck
+includes from their schematics as its fixtures. The cell bench runs the extracted cell.
 
 | Figure (bench) | Limit | tt | ss | ff |
 |---|---|---|---|---|
