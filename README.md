@@ -157,12 +157,15 @@ Run cost, measured on this machine (8 cores):
 | critical_row, one sample, extracted segment | 1,405 MOSFETs, 12 evaluations | 60 s alone, 2 to 3 minutes with seven other simulations running | 1.0 GB |
 | segment bench, extracted segment | 78 MOSFETs and the drivers, 27 transients | 25 s | 0.15 GB |
 | DRC, LVS and extraction of tcam_cell and ml_segment (signoff) | | about 10 s | |
-| whole CI run on the schematic (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
+| bank, 85 cycles, extracted segment, in the CI run | 7,580 MOSFETs | tt 45.6, ss 46.6, ff 45.8 minutes of transient | 5.6 GB each |
+| whole CI run on the schematic, before the segment was drawn (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
+| whole CI run on the extracted segment (.ci/run on a clean clone, 2026-12-21) | | 49.2 minutes | 19.0 GB in use at the peak |
 
 Each ngspice run uses one thread. The extracted segment adds coupling capacitors between the segment's nets, which
 lengthens the bank run by about a third, so the bank bench's time limit is 90 minutes, about twice the longest run.
 Three bank runs and three critical-row runs would come to about 20.6 GB, over the 20 GB allowed for, so CI runs
-signoff with five simulations at once.
+signoff with five simulations at once. The whole CI run takes 49 minutes, over the 30-minute aim, almost all of it the
+three bank runs side by side, with the 80 critical-row samples running beside them.
 
 ## Set-up
 
