@@ -111,7 +111,7 @@ xsl2 key2 supply eval sl2 slb2 supply 0 sl_driver
 xsl3 key3 supply eval sl3 slb3 supply 0 sl_driver
 
 * the other 17 rows as one comparison device a line, on and passing onto their g nodes, plus their line
-* 1.2 fF a row from the extracted segment, and 1 fF to the driver
+* 1.2 fF a row from the first extraction of the segment (1.07 fF on metal3), and 1 fF to the driver
 xother_sl0 sl0 0 other_sl0 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17 ; one per row, the worst case of every row mismatching on this line
 cg_other_sl0 other_sl0 0 41f ; g nodes of 17 rows
 cw_sl0 sl0 0 21f

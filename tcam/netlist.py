@@ -26,10 +26,11 @@ BIT_LINE_FF = 1
 WORD_LINE_FF = 9
 TIMING_WORD_LINE_FF = 3
 # replicas drawn as a column and a row of the array: 1.2 fF of search line a row and 7.2 fF of word line a
-# segment, from the extracted segment, plus the wire outside
+# segment, from the first extraction of the segment, plus the wire outside
+# the final segment, with its search lines on metal3, extracts to 1.07 fF and 6.9 fF, so these are a little high
 REPLICA_SEARCH_LINE_FF = 22
 REPLICA_WORD_LINE_FF = 38
-# the other 15 rows of critical_row, 1.2 fF of line each
+# the other 15 rows of critical_row, 1.2 fF of line each, as above
 OTHER_ROWS_LINE_FF = 19
 FLAG_WIRE_FF = 5
 
