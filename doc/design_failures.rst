@@ -122,3 +122,11 @@ from the inner bit lines (blz_n and blo_n), with 0.42 fF of coupling in every ro
 0.2 ns at the start of precharge it pulled its neighbour 230 mV down before the bit-line precharge pfet restored it.
 The search lines now run on metal3, 0.5 um to the side of the bit lines, with 0.10 fF a row, and the lowest bit line
 at ss is 1560 mV.
+
+Segment row judged on undrawn fixtures
+--------------------------------------
+
+The first whole run of the segment configuration failed segment_flags although the bench found no error at any
+corner, because the configuration listed sl_driver and word_sense, which the bench uses as its drivers and load, as
+cells of the design, and they have no layout. The configuration now lists only tcam_cell and ml_segment, and the
+deck includes the two fixtures from their schematics.

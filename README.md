@@ -16,7 +16,8 @@ The match line is staged. Segment 0 of every word evaluates as soon as the searc
 word have a footer nfet between their match transistors and ground, and it turns on only when the stage timer raises
 eval2 and the word's segment 0 has not missed. eval2 follows the miss of a timing segment T, which discharges in every
 cycle as the slowest one-bit mismatch of a segment at the keeper code in use, by a margin of at least 0.2 ns. On the
-case table this leaves 19.0 discharged segments in an average search in place of 46.3. The technique belongs to the
+case table this leaves 19.0 discharged segments in an average search in place of 46.3 (a count by the ternary rule
+over the 32 keys of tests/cases/, not a simulation). The technique belongs to the
 selective-precharge and match-line pipelining family described by Pagiamtzis and Sheikholeslami ("Content-addressable
 memory (CAM) circuits and architectures: a tutorial and survey", section on low-power match-line structures).
 
