@@ -77,6 +77,10 @@ crossings: layout
 	signoff sim benches/crossings.toml cell critical_row --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossings
 	signoff sim benches/segment_crossings.toml segment --corner $(CROSSINGS) -j 3 --out build/signoff/segment-crossings
 
+.PHONY: logic
+logic:
+	$(PYTHON) -m tcam.logic_bench build/logic
+
 unit:
 	$(PYTHON) -m pytest -q tests
 

@@ -44,7 +44,8 @@ Findings
      - The host writes (value, care) pairs, so z = o = 1 cannot be written. tcam_ctrl clears rows 0 to 15 to X before
        calibration.
      - bank bench starts every SRAM half from a seeded random state that includes z = o = 1 (benches/bank_start.inc),
-       then clears and calibrates.
+       then clears and calibrates. The logic bench checks the clear of every row on a behavioural bank with random
+       power-up contents, after each reset.
    * - R4
      - Judged at every keeper code, the model's evaluation delay cannot agree within 15% near the window's upper
        edge, where the keeper carries over 80% of the match current, and above it no delay exists.
@@ -87,8 +88,9 @@ Findings
      - A calibration capture on R1's falling flag gave an unknown in the adc bridge and an unknown code on every keeper.
      - puts CI at risk, latent metastability
      - adc bridges switch at vdd/2 with no unknown band, match[17:16] pass two flops, only a clean pass counts.
-     - bank deck bridges and rtl/tcam_ctrl.sv. The logic bench's unknown and edge-coincident flag case is not built
-       yet and is listed in signoff/pending.
+     - bank deck bridges and rtl/tcam_ctrl.sv. The logic bench (row logic_bench) drives unknown R0 and R1 flags and
+       flags that change exactly at the capturing edge, in both orders, and requires a known code from the valid
+       answers.
 
 Second reading
 --------------
@@ -232,5 +234,5 @@ First bank
      - tcam_ctrl decoded a z = o = 1 trit as don't-care, so a corrupted word reached the host as X.
      - hides a corrupted word
      - tcam_ctrl raises read_error with a read that returns z = o = 1 in any trit.
-     - bank bench (bank_host counts a read with read_error as a read error). The logic bench that drives such a read
-       is not built yet and is listed in signoff/pending.
+     - bank bench (bank_host counts a read with read_error as a read error). The logic bench (row logic_bench) reads
+       words with z = o = 1 trits and requires read_error with the trit read as X, and no read_error on clean words.

@@ -193,7 +193,8 @@ signoff/pending.
 | `make mc CORNER=C` | critical_row with its 40 fixed-seed mismatch samples |
 | `make cell CORNER=C` | the cell's standby leakage |
 | `make crossings` | the cell, critical_row and segment benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
-| `make unit` | the unit tests of the measurement, the case table and the netlist writer |
+| `make logic` | the logic bench and the reset test of tcam_ctrl in Icarus, into build/logic/ |
+| `make unit` | the unit tests of the measurement, the case table, the netlist writer and the logic bench's runner |
 | `make test` | build, the check of the generated netlists, the unit tests and `signoff run` on both configurations |
 | `make clean` | removes build/ |
 
@@ -239,3 +240,57 @@ trit 0 into T's farthest cell and X into its other cells, writes R0 (every trit 
 most) and R1 (the pattern a5c3 hex with trit 15 inverted), searches the pattern at every keeper code, sets the middle
 of the longest passing run (code 2 if none passes, with fail raised), writes both replicas to X, lowers cal and raises
 ready. T is never cleared. A word that must never match is masked by the host, because the encoding has no such state.
+
+## Logic bench
+
+tcam_ctrl is verified in Icarus by two benches in benches/logic/, which `make logic` and the command bench logic of
+signoff/tcam.toml run through `python3 -m tcam.logic_bench`. Both compile the RTL afresh. The figures are judged at tt
+alone, because the logic is digital and runs once.
+
+The self-checking bench (tcam_ctrl_tb) runs tcam_ctrl against a behavioural bank (bank_model) of 19 rows of (z, o)
+pairs, which starts from random contents that include z = o = 1. The bank answers searches by the ternary rule and
+reads the addressed row. Its R0 and R1 flags at each keeper code are set by the test case, as a level, as unknown, or
+as a change that lands exactly at the capturing falling edge (the capture seeing either the new or the old level).
+Match flags and read data are unknown until 2 ns into the evaluation. 0.3 ns after the falling edge the flags return
+to all-match (precharge) and the read data to unknown. After each reset the bench checks the clear of rows 0 to 15, the writes of T, R0 and R1, one search
+of the pattern at each code in turn, the replicas written back to X, ready at the 18th falling edge, and the code and
+fail that it expects for the case. The expected results are typed into the cases.
+
+| Case | Replica flags give passing codes | Expected code |
+|---|---|---|
+| window_inside | 2 to 5 | 3 |
+| window_lower_edge | 0 to 3 | 1 |
+| window_upper_edge | 4 to 7 | 5 |
+| equal_runs | 1 and 2, 5 and 6 | 1 |
+| longer_second_run | 0 and 1, 3 to 6 | 4 |
+| single_code | 6 | 6 |
+| every_code | 0 to 7 | 3 |
+| no_code, crossed_flags | none | 2, fail raised |
+| unknown_flags | 1 and 2, 4 to 6, codes 0 and 3 unknown | 5 |
+| unknown_everywhere | none, every flag unknown | 2, fail raised |
+| r1_falls_at_edge_seen, r1_falls_at_edge_late | 1 to 4, and 5 if the capture sees R1's fall | 2 or 3 |
+| r0_falls_at_edge_late | 2 to 4, and 1 if the capture sees R0 before its fall | 2 or 3 |
+| r1_rises_at_edge_seen | 0 to 3, but not 2 if the capture sees R1's rise | 0 or 1 |
+| r0_rises_at_edge_late | 1 to 5, and 0 if the capture sees R0's rise | 2 or 3 |
+| reset_in_calibration | reset during the searches, then 6 alone | 6 |
+| reset_in_service | reset with a write in flight, then 0 to 3 | 1 |
+
+Host requests are driven at random while the port is closed and must launch nothing. In service the bench writes a
+table of cared words and of words with X trits, searches it with care = 0 columns, flipped bits and back-to-back
+writes, reads every word, and checks the bank inputs of every request at the rising edge and its result one cycle
+later. Host bits that are unknown must be taken as 0. A word with z = o = 1 in a trit must read with read_error and
+that trit as X, and must not match a search that cares for the trit. The bench prints `logic.failures`, the number of
+failed checks, and a line for each.
+
+The reset test (tcam_ctrl_reset_tb) holds reset with the clock and every input unknown, then toggling with unknown and
+floating bits, releases it into unknown inputs through calibration and service, then random inputs, and asserts reset
+again in service and inside calibration. It samples every output every 0.5 ns from the first assertion of reset and
+prints `logic.unknown_outputs`, the number of outputs that were ever unknown or floating.
+
+| Figure | Limit | Result |
+|---|---|---|
+| failures (logic_bench), of 2009 checks in 18 cases | 0 | 0 |
+| unknown_outputs (logic_reset), 15 outputs over 3894 samples | 0 | 0 |
+
+The planted fault window_middle_rounded_up takes the middle of an even-length window rounded up. The bench then
+counts 7 failures, one in each case with a single expected code whose longest run has an even length.
