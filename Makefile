@@ -25,7 +25,7 @@ LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_
 
 LAYOUT := build/layout/ml_segment.gds
 
-.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell crossings unit test clean
+.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell crossings logic flow unit test datasheet clean
 
 all: build
 
@@ -77,9 +77,11 @@ crossings: layout
 	signoff sim benches/crossings.toml cell critical_row --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossings
 	signoff sim benches/segment_crossings.toml segment --corner $(CROSSINGS) -j 3 --out build/signoff/segment-crossings
 
-.PHONY: logic
 logic:
 	$(PYTHON) -m tcam.logic_bench build/logic
+
+flow:
+	bash flow/run.sh build/flow
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -89,6 +91,9 @@ test: build check-levels unit
 	signoff run $(CONFIG) -j $(JOBS)
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
+
+datasheet:
+	$(PYTHON) doc/make_datasheet.py build/signoff doc
 
 clean:
 	rm -rf build

@@ -130,3 +130,14 @@ The first whole run of the segment configuration failed segment_flags although t
 corner, because the configuration listed sl_driver and word_sense, which the bench uses as its drivers and load, as
 cells of the design, and they have no layout. The configuration now lists only tcam_cell and ml_segment, and the
 deck includes the two fixtures from their schematics.
+
+Bank data captured behind logic
+-------------------------------
+
+The first routed run of tcam_ctrl missed setup by 0.87 ns and hold by 0.80 ns at the slow corner. read_error reduced
+16 bits of rd_z and rd_o, and host_match passed an enable multiplexer, ahead of their falling-edge flops, and the
+constraints held match and read data only until the clock fell at the port, while the capture flops see that edge
+about 1.2 ns later through the clock tree. tcam_ctrl now takes match, rd_z and rd_o straight into flops and decodes
+them after, and the constraints take the bank's own window from the bank bench (flags settled by 4.43 ns at ss, read
+bits by 1.93 ns, both held at least 1.28 ns after the falling edge), which its rows flag_valid, read_valid,
+output_hold and output_hold_ss now hold.

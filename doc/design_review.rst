@@ -123,8 +123,9 @@ bank run.
      - corrupts data
      - The logic launches every bank input at the falling edge, and each input passes an input_latch that is
        transparent only while pre is high, that is, after eval and every far-end line are low.
-     - bank bench, all flags and reads with the logic launching at the falling edge. The flow's output
-       constraints (setup to the rising edge) come with the flow and are listed in signoff/pending.
+     - bank bench, all flags and reads with the logic launching at the falling edge. flow/constraint.sdc sets
+       every bank input up to the rising edge, and rows flow_setup and flow_hold time it at the slow and fast
+       corners.
    * - C3
      - With match[16] and match[17] crossed, no code passes, the default code is kept and ready still rises. The
        default code is the middle of the typical window, so every row can still pass and the figures are untrimmed.

@@ -67,9 +67,18 @@ module tcam_ctrl #(
   logic [3:0]  row;
   logic [15:0] value;
   logic [15:0] mask;
+  logic [15:0] match_captured;
+  logic [15:0] rd_z_captured;
+  logic [15:0] rd_o_captured;
+  logic        search_done;
+  logic        read_done;
   logic [15:0] flags;
   logic [15:0] read_z;
   logic [15:0] read_o;
+  logic [15:0] match_held;
+  logic [15:0] read_value_held;
+  logic [15:0] read_care_held;
+  logic        read_error_held;
 
   // An unknown input bit is taken as 0 (a metastable flop settles to some level), so no
   // unknown from the bank or the host can reach an output. This is a wire in synthesis.
@@ -88,9 +97,9 @@ module tcam_ctrl #(
   assign row    = 4'(resolve(18'(host_row)));
   assign value  = 16'(resolve(18'(host_value)));
   assign mask   = 16'(resolve(18'(host_care)));
-  assign flags  = 16'(resolve(match));
-  assign read_z = 16'(resolve(18'(rd_z)));
-  assign read_o = 16'(resolve(18'(rd_o)));
+  assign flags  = 16'(resolve(18'(match_captured)));
+  assign read_z = 16'(resolve(18'(rd_z_captured)));
+  assign read_o = 16'(resolve(18'(rd_o_captured)));
 
   assign r0_match = replica_sync[0];
   assign r1_match = replica_sync[1];
@@ -247,21 +256,42 @@ module tcam_ctrl #(
   end
 
   // results, captured at the falling edge that ends the evaluation
+  // The bank data go straight into flops and are decoded after them, because the bank holds
+  // them only about 1.3 ns past the falling edge at ff and no logic fits ahead of the capture.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      host_match      <= '0;
-      host_read_value <= '0;
-      host_read_care  <= '0;
-      read_error      <= 1'b0;
+      match_captured <= '0;
+      rd_z_captured  <= '0;
+      rd_o_captured  <= '0;
+      search_done    <= 1'b0;
+      read_done      <= 1'b0;
     end else begin
-      if (launched == OP_SEARCH)
-        host_match <= flags;
-      if (launched == OP_READ) begin
-        host_read_care  <= read_z ^ read_o;
-        host_read_value <= read_o & ~read_z;
-        read_error      <= |(read_z & read_o);
-      end
+      match_captured <= match[15:0];
+      rd_z_captured  <= rd_z;
+      rd_o_captured  <= rd_o;
+      search_done    <= launched == OP_SEARCH;
+      read_done      <= launched == OP_READ;
     end
   end
+
+  // host results, held until the next search or read
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      match_held      <= '0;
+      read_value_held <= '0;
+      read_care_held  <= '0;
+      read_error_held <= 1'b0;
+    end else begin
+      match_held      <= host_match;
+      read_value_held <= host_read_value;
+      read_care_held  <= host_read_care;
+      read_error_held <= read_error;
+    end
+  end
+
+  assign host_match      = search_done ? flags : match_held;
+  assign host_read_care  = read_done ? read_z ^ read_o : read_care_held;
+  assign host_read_value = read_done ? read_o & ~read_z : read_value_held;
+  assign read_error      = read_done ? |(read_z & read_o) : read_error_held;
 
 endmodule

@@ -260,11 +260,41 @@ def measure(waves, vdd, table, keys):
     bit_lines = [f"{line}{k}" for k in range(WIDTH) for line in ("blz", "blz_n", "blo", "blo_n")]
     figures["bitline_low_mv"] = min(waves.minimum(bank_node(f"xbank.{line}"), start, stop) for line in bit_lines) * 1e3
 
+    flag_valid, read_valid, hold = output_window(waves, found, vdd)
+    figures["flag_valid_ns"] = flag_valid * 1e9
+    figures["read_valid_ns"] = read_valid * 1e9
+    figures["output_hold_ns"] = hold * 1e9
     figures["falling_gap_ns"] = falling_gap(waves, found, vdd) * 1e9
     figures["rising_gap_ns"] = rising_gap(waves, found, vdd) * 1e9
     figures["stage_margin_ns"] = stage_margin(waves, found, vdd) * 1e9
     figures["cycles"] = len(found)
     return figures
+
+
+def output_window(waves, found, vdd):
+    """Latest settling of a flag after the rising edge in a search and of a read bit in a read, and the
+    earliest change of either after the falling edge that captures it, over the cycles in service."""
+    flags = [f"match{r}" for r in range(TABLE_ROWS)]
+    bits = [f"rd_{side}{k}" for side in ("z", "o") for k in range(WIDTH)]
+    settle = {"search": -np.inf, "read": -np.inf}
+    hold = np.inf
+    for cycle in found:
+        if not cycle.ready or cycle.kind not in settle:
+            continue
+        names = flags if cycle.kind == "search" else bits
+        for name in names:
+            for rising in (True, False):
+                edges = waves.crossings(bank_node(name), vdd / 2, rising, cycle.rise, cycle.fall)
+                if len(edges):
+                    settle[cycle.kind] = max(settle[cycle.kind], edges[-1] - cycle.rise)
+                later = waves.first_crossing(bank_node(name), vdd / 2, rising, cycle.fall, cycle.next_rise)
+                if later is not None:
+                    hold = min(hold, later - cycle.fall)
+    if not np.isfinite(settle["search"]) or not np.isfinite(settle["read"]):
+        raise MeasureError("no flag or no read bit switched in service")
+    if not np.isfinite(hold):
+        raise MeasureError("no flag or read bit returned after a falling edge")
+    return settle["search"], settle["read"], hold
 
 
 def falling_gap(waves, found, vdd):

@@ -56,7 +56,9 @@ class Bank:
         self.vectors = {"time": self.time}
         self.flag_delay = {}
         self.flag_level = {}
+        self.flag_hold = {}
         self.read_level = {}
+        self.read_hold = {}
         self.fail = False
         self.gap = 0.4e-9
         self.read_delay = 2.0e-9
@@ -159,7 +161,7 @@ class Bank:
                 start = self.rise(cycle) + 0.3e-9
                 delay = self.flag_delay.get((cycle, row), 1.0e-9)
                 value = self.flag_level.get((cycle, row), VDD * hit)
-                flags[row] += [(start + delay, value), (self.fall(cycle) + 1e-9, VDD)]
+                flags[row] += [(start + delay, value), (self.fall(cycle) + self.flag_hold.get(cycle, 1e-9), VDD)]
             for side in "zo":
                 for k in range(16):
                     bit = 0.0
@@ -168,7 +170,7 @@ class Bank:
                         bit = VDD * ((trit == "0") if side == "z" else (trit == "1"))
                         bit = self.read_level.get((cycle, f"rd_{side}{k}"), bit)
                     reads[f"rd_{side}{k}"] += [(self.rise(cycle) + self.read_delay, bit),
-                                               (self.fall(cycle) + 1e-9, 0.0)]
+                                               (self.fall(cycle) + self.read_hold.get(cycle, 1e-9), 0.0)]
 
         for name, edges in inputs.items():
             self.level(f"v({name})", edges)
@@ -211,6 +213,9 @@ def test_ideal_bank():
     assert figures["rising_gap_ns"] == pytest.approx(0.42, abs=0.005)
     assert figures["stage_margin_ns"] == pytest.approx(0.3, abs=0.005)
     assert figures["bitline_low_mv"] == pytest.approx(1800)
+    assert figures["flag_valid_ns"] == pytest.approx(1.3, abs=0.01)
+    assert figures["read_valid_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["output_hold_ns"] == pytest.approx(1.0, abs=0.01)
     assert figures["cycles"] == 28
 
 
@@ -253,6 +258,39 @@ def test_slowest_flag_in_either_search(slow):
     bank = Bank(TABLE, KEYS)
     bank.flag_delay[slow] = 2.5e-9
     assert bm.measure(bank.build(), VDD, TABLE, KEYS)["search_time_ns"] == pytest.approx(2.5, abs=0.06)
+
+
+@pytest.mark.parametrize("slow", [(10, 1), (11, 0)])
+def test_latest_flag_settling_in_either_search(slow):
+    bank = Bank(TABLE, KEYS)
+    bank.flag_delay[slow] = 3.2e-9
+    assert bm.measure(bank.build(), VDD, TABLE, KEYS)["flag_valid_ns"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_flag_settling_ignores_calibration():
+    bank = Bank(TABLE, KEYS)
+    bank.flag_delay[(5, 17)] = 4.2e-9
+    assert bm.measure(bank.build(), VDD, TABLE, KEYS)["flag_valid_ns"] == pytest.approx(1.3, abs=0.01)
+
+
+@pytest.mark.parametrize("cycles", [(10, 12), (12, 10)])
+def test_earliest_return_after_the_falling_edge(cycles):
+    bank = Bank(TABLE, KEYS)
+    early, late = cycles
+    for cycle, hold in ((early, 0.4e-9), (late, 0.7e-9)):
+        if cycle < 12:
+            bank.flag_hold[cycle] = hold
+        else:
+            bank.read_hold[cycle] = hold
+    assert bm.measure(bank.build(), VDD, TABLE, KEYS)["output_hold_ns"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_read_settling_counts_from_the_rising_edge():
+    bank = Bank(TABLE, KEYS)
+    bank.read_delay = 2.6e-9
+    figures = bm.measure(bank.build(), VDD, TABLE, KEYS)
+    assert figures["read_valid_ns"] == pytest.approx(2.6, abs=0.01)
+    assert figures["read_margin_ns"] == pytest.approx(2.4, abs=0.06)
 
 
 def test_logic_code_off_the_window_fails():

@@ -194,13 +194,15 @@ signoff/pending.
 | `make cell CORNER=C` | the cell's standby leakage |
 | `make crossings` | the cell, critical_row and segment benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
 | `make logic` | the logic bench and the reset test of tcam_ctrl in Icarus, into build/logic/ |
-| `make unit` | the unit tests of the measurement, the case table, the netlist writer and the logic bench's runner |
+| `make flow` | the stock OpenROAD flow on tcam_ctrl for sky130hd, into build/flow/, timed at the slow and fast corners |
+| `make unit` | the unit tests of the measurement, the case table, the netlist writer, the logic bench's runner and the flow's report reader |
 | `make test` | build, the check of the generated netlists, the unit tests and `signoff run` on both configurations |
 | `make clean` | removes build/ |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 (with XSPICE and
 Icarus co-simulation), Icarus Verilog 13, Magic 8.3 and the SKY130 PDK under `$PDK_ROOT`; `make layout-png` also
-needs a Python with KLayout's module (`$PYTHON_EXE`). Only a run whose last line is
+needs a Python with KLayout's module (`$PYTHON_EXE`). `make flow` and the flow bench need the OpenROAD flow scripts
+at `$FLOW_HOME`, with openroad, yosys (read_slang built in) and klayout on the PATH. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until then `signoff run` ends with `SIGNOFF OPEN`, and every open row is listed with its
 reason in signoff/pending.
 
@@ -294,3 +296,36 @@ prints `logic.unknown_outputs`, the number of outputs that were ever unknown or 
 
 The planted fault window_middle_rounded_up takes the middle of an even-length window rounded up. The bench then
 counts 7 failures, one in each case with a single expected code whose longest run has an even length.
+
+## Logic timing
+
+flow/run.sh takes tcam_ctrl through the stock OpenROAD flow for sky130hd (flow/config.mk, flow/constraint.sdc) and
+times the routed design with OpenSTA, one corner at a time, on the flow's extracted parasitics with a 5% derate. The
+slow corner is ss at -40 C and 1.60 V, the fast corner ff at -40 C and 1.95 V, the slowest and fastest libraries
+within the supply and temperature range. Every time counts from clk at the port, where the bank takes it too.
+
+| Ports | Launch | Capture | Constraint |
+|---|---|---|---|
+| key, care, wd_z, wd_o, we, access, wl_in, cal | falling edge | bank input latch, closed when pre falls after the rising edge | set up 1.0 ns before the rising edge, held 1.5 ns after it |
+| code | falling edge | code_driver, unlatched | set up 1.7 ns before the rising edge |
+| match | bank, after the rising edge | falling edge | settled 4.6 ns after the rising edge, held 1.1 ns after the falling edge (2.4 ns at the slow corner) |
+| rd_z, rd_o | bank, after the rising edge | falling edge | settled 2.5 ns after the rising edge, held as match |
+| host_op, host_row, host_value, host_care, rst_n | host, falling edge | falling edge | 0 to 4 ns after the falling edge |
+| host_match, host_read_value, host_read_care, read_error, ready, fail, code | falling edge | host, falling edge | set up 2 ns before the falling edge, held 0 ns |
+
+The bank's data window comes from the bank bench, which prints it at every corner and holds it with the rows
+flag_valid, read_valid, output_hold and output_hold_ss of signoff/tcam.toml. On the extracted segment the flags settle
+by 4.43 ns after the rising edge at ss and the read bits by 1.93 ns, and both hold 1.28 ns after the falling edge at ff
+and 2.52 ns at ss, until the precharge that follows. code reaches code_driver without a latch, whose legs take 2 ns to
+settle at ss before pre falls, at least 0.33 ns after the rising edge. tcam_ctrl takes match, rd_z and rd_o straight
+into flops and decodes them after, because no logic fits between the port and the capture within that window.
+
+| Figure (flow bench) | Limit | Slow | Fast | Worst |
+|---|---|---|---|---|
+| Setup slack, ns | at least 0 | 0.230 | 0.580 | 0.230 |
+| Hold slack, ns | at least 0 | 0.531 | 0.156 | 0.156 |
+| Routing violations | 0 | | | 0 |
+
+The routed block holds 209 flops and 1,105 cells. The flow takes about 3.3 minutes on two cores (`make flow`, 2026-12-21). The flow's
+own repair sees both libraries at once, so it keeps the shorter hold of 1.1 ns at both, which is why it adds delay cells
+on rst_n and the match inputs.
