@@ -25,7 +25,7 @@ LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_
 
 LAYOUT := build/layout/ml_segment.gds
 
-.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell crossings logic flow unit test datasheet clean
+.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell model crossings logic flow unit test datasheet clean
 
 all: build
 
@@ -71,11 +71,15 @@ mc: build
 cell:
 	signoff sim $(CONFIG) cell --corner $(CORNER) --out build/signoff/cell-$(CORNER)
 
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
+
 CROSSINGS := ss,ff_low_supply,sf,fs,ss_passives_low,ff_passives_high
 
 crossings: layout
 	signoff sim benches/crossings.toml cell critical_row --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossings
 	signoff sim benches/segment_crossings.toml segment --corner $(CROSSINGS) -j 3 --out build/signoff/segment-crossings
+	signoff sim benches/crossings.toml model --corner $(CROSSINGS) -j 3 --out build/signoff/model-crossings
 
 logic:
 	$(PYTHON) -m tcam.logic_bench build/logic

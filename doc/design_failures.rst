@@ -141,3 +141,29 @@ about 1.2 ns later through the clock tree. tcam_ctrl now takes match, rd_z and r
 them after, and the constraints take the bank's own window from the bank bench (flags settled by 4.43 ns at ss, read
 bits by 1.93 ns, both held at least 1.28 ns after the falling edge), which its rows flag_valid, read_valid,
 output_hold and output_hold_ss now hold.
+
+Model keeper fitted through the feedback pfet
+---------------------------------------------
+
+The first model fitted the unit leg to the whole keeper's current at codes 1, 2 and 4, as if the legs alone set it.
+The feedback pfet compresses the codes (at tt and ml = 1.04 V the keeper carries 31, 51 and 77 uA at codes 1, 2
+and 4), so the unit came out 32% low at code 1. A fit of a leg curve with two free terms passed that check, but it
+also absorbed a bit 2 drawn at eight units and moved code 1 by only 11%. The model bench now holds kp with its own
+source, measures the three leg groups alone against their drop and the feedback pfet alone against kp, ml and miss,
+and takes the unit as the least-squares unit of the three groups under weights 1, 2 and 4 at every drop. The model's
+keeper then agrees with the measured one within 0.1% at every code.
+
+Model delay at ss with a constant match-line capacitance
+--------------------------------------------------------
+
+With one match-line capacitance fitted at code 0, the model's delay at ss fell 6 to 13% short of the transistors at
+codes 2 and 3, and the error grew with the code. A falling ramp of the match line shows why: its large-signal
+capacitance is 19.6 fF at 1.5 V and 12.6 fF at 0.57 V at ss, and a one-bit discharge against the keeper spends most
+of its time low on the swing. The capacitance fit also took the coupling of the rising g node as match-line charge.
+The model now takes the capacitance against ml from the ramp and fits the g coupling on its own.
+
+Malformed deck lines skipped by ngspice
+---------------------------------------
+
+ngspice warns that a malformed instance line is ignored, runs the rest of the deck and exits with 0. The model bench
+treats an ignored line, a fatal message and an aborted analysis as a failed run, as well as a non-zero exit.

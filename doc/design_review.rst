@@ -52,7 +52,9 @@ Findings
      - blocks model_delay
      - Compare at code 0 and at codes whose leg current is at most 60% of the match current, and compare hold or
        discharge above that.
-     - not built yet: the model bench is listed in signoff/pending.
+     - row model_delay: the model bench (tcam/model_bench.py) compares codes 0 and 1 at tt and ff and 0 to 2 at ss,
+       prints ``model.hold_disagreements`` for the codes above, and tests/test_model.py checks the choice of codes
+       and the worst error in either order.
    * - R5
      - Phase driver, word line and a 4 ns read allowance came to 5.1 to 5.4 ns against capture at 5.0 ns at ss.
      - eats the read margin
@@ -167,7 +169,9 @@ Staged match line
        the trimmed code's wait is 18 to 25% high at code 0 at ss.
      - blocks model_delay
      - The model computes T's own one-bit discharge at the code compared.
-     - not built yet: the model bench is listed in signoff/pending.
+     - row model_delay: tcam/model.py takes the stage-2 wait from its own discharge of T at each compared code plus
+       the stage_timer and stage-gate delays of block runs, and the model bench compares the stage-2 delay at every
+       compared code.
    * - S4
      - T, footers, local inverters and stage gates add about 560 MOSFETs to the bank and 130 to critical_row, and
        three banks with three short runs come near 20 GB.

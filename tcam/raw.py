@@ -9,8 +9,8 @@ class RawError(ValueError):
     pass
 
 
-def read(path):
-    """Return {vector name: array}, names in lower case, time under 'time'."""
+def read(path, scale="time"):
+    """Return {vector name: array}, names in lower case, the sweep under its own name (time for a transient)."""
     data = Path(path).read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
@@ -37,12 +37,13 @@ def read(path):
         raise RawError(f"{path}: header lacks the variable or point count") from None
     if "complex" in fields.get("flags", ""):
         raise RawError(f"{path}: complex data is not a transient")
-    if len(names) != count or names[:1] != ["time"]:
+    if len(names) != count or names[:1] != [scale]:
         raise RawError(f"{path}: {len(names)} variables listed, {count} declared, first {names[:1]}")
     body = data[marker + len(b"Binary:\n"):]
     if len(body) < points * count * 8:
         raise RawError(f"{path}: {len(body)} bytes of data, {points * count * 8} expected")
     table = np.frombuffer(body[:points * count * 8], dtype="<f8").reshape(points, count)
     waves = {name: table[:, index].copy() for index, name in enumerate(names)}
-    waves["time"] = np.abs(waves["time"])
+    if scale == "time":
+        waves["time"] = np.abs(waves["time"])
     return waves

@@ -92,6 +92,10 @@ segments 35.2 um apart, and each says so beside its value.
 
 ## Results
 
+The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds every row of the last whole sign-off run with its plots,
+each figure tagged as model, schematic or extracted and naming its run. `make datasheet` writes it again after
+`make test`.
+
 The figures below come from the drawn segment, extracted (capacitance only), with the other blocks on the schematic
 with junction areas and estimated wire loads outside the segment. They are from `signoff sim signoff/tcam.toml BENCH
 --corner C` and `signoff sim signoff/ml_segment.toml segment --corner C` runs of the final design on 2026-12-21.
@@ -120,6 +124,7 @@ includes from their schematics as its fixtures. The cell bench runs the extracte
 | Falling-edge gap, ns (bank) | positive | 0.51 | 0.81 | 0.38 |
 | Read margin to the falling edge, ns (bank) | positive | 3.74 | 3.07 | 4.04 |
 | Lowest bit line over the 32 searches, mV (bank) | at least 1500 | 1733 | 1560 | 1908 |
+| Model against transistors, worst single-mismatch delay error, % (model) | at most 15 | 2.34 | 10.83 | 5.90 |
 
 The energy row is not met: 40.9 fJ/bit at tt against 40. It stays on the pending list with this figure, and the four
 attempts, the analysis and the levers left untried are recorded under Search energy attempts in doc/. The stretch row
@@ -134,6 +139,39 @@ edge at 2 (ss) or at 2 or 3 (ff), the trimmed code is 1, and the stage margin is
 finds the window 0 to 3 and code 1 at every corner, with a droop of 6.1, 9.2 and 5.4 mV and a slowest one-bit
 discharge of 2.07, 2.60 and 1.83 ns (the latter includes its 1.2 ns wait for eval2). The crossings (slow and cold,
 fast and hot at 1.62 V, sf, fs, and the passives against the transistors) are recorded in doc/crossings.rst.
+
+The model (tcam/model.py) follows a segment's match line with C(V) dV/dt = I_keeper(code, V, miss) -
+I_match(V, g) + Cg dg/dt, where the keeper is c unit legs in series with the feedback pfet and the unit is the
+least-squares unit of the three leg groups under weights 1, 2 and 4. miss follows the sense inverter's DC transfer
+with a time constant of its own load. A stage-2 segment starts when T, modelled at the same code, has raised its
+miss and the timer and stage gate have passed, from the level that the keeper has restored after the segment shared
+its charge with the footer node. Every parameter comes from block runs at the corner: DC sweeps of the match current
+against ml and g, of the leg groups and of the feedback pfet with kp and miss held, a falling ramp of ml for C(V),
+and one-bit discharges of segment 0, of T with the stage timer and of a stage-2 segment at code 0. The model bench
+(`make model`) compares it with one word on transistors (segment 0 and segment 3 mismatching in their farthest
+cells, T, stage_timer, word_sense, sl_driver and code_driver) at code 0 and at every code whose keeper carries at
+most 60% of the match current, which are codes 0 and 1 at tt and ff and codes 0 to 2 at ss.
+
+| Model figure | tt | ss | ff |
+|---|---|---|---|
+| Segment 0 at code 1, model and transistors, ns | 0.901, 0.883 | 1.186, 1.200 | 0.749, 0.707 |
+| Stage 2 at code 1, model and transistors, ns | 2.154, 2.205 | 3.171, 3.326 | 1.691, 1.668 |
+| Window of the model, trimmed code | 0 to 3, 1 | 0 to 4, 2 | 0 to 3, 1 |
+| Codes above the compared ones where hold or discharge disagree | 0 | 1 | 0 |
+
+The model's error grows with the code, to between 4 and 19% at code 3, because the sense inverter is only a time
+constant. At ss the model discharges the stage-2 segment at code 4 at 4.75 ns where the transistors hold.
+
+For the droop, the model takes the net current out of the match line of an all-X segment with its keeper off, from a
+run without ripple, and the share of a supply ripple that reaches the floating match line, from the same run with
+ripple. The specification gives no ripple, so the bench assumes 2% of vdd at 200 MHz, falling from the start of
+evaluation. The net current is the match devices' leakage less the charge that the floating g nodes couple in as they
+leak up, so it is negative at tt (-3.5 nA on average) and rises to 0.8 uA at the end of evaluation at ff. The model
+then runs the segment at its trimmed code with the keeper, and predicts a droop of 13.0 mV at tt and 17.8 mV at ff,
+most of it the ripple. The bank's droop row (128 mV at ff) also holds the search lines' coupling and the charge that a
+stage-2 segment shares with its footer node, which the model leaves out. The sense-error probability of a full table
+(64 segments) comes from the discharge and hold margins over 8 fixed-seed mismatch runs of the DC block with the kit's
+mismatch models, each taken as normal, and lies below 1e-100 at every corner (model.table_error_log10).
 
 Search energy per search at tt, by supply group of the bank bench (bank, tt, extracted segment):
 
@@ -157,6 +195,7 @@ Run cost, measured on this machine (8 cores):
 | bank, 85 cycles, extracted segment | 7,580 MOSFETs, 36,900 extracted capacitors in 73 segments | tt 46.7, ss 47.5, ff 46.6 minutes of transient, three to six other simulations running | 5.6 GB each |
 | critical_row, one sample, extracted segment | 1,405 MOSFETs, 12 evaluations | 60 s alone, 2 to 3 minutes with seven other simulations running | 1.0 GB |
 | segment bench, extracted segment | 78 MOSFETs and the drivers, 27 transients | 25 s | 0.15 GB |
+| model bench, extracted segment | block runs, 8 mismatch samples of the DC block, 16 transients of one word | tt 3.6, ss 4.3, ff 3.2 minutes, three corners side by side | 0.4 GB |
 | DRC, LVS and extraction of tcam_cell and ml_segment (signoff) | | about 10 s | |
 | bank, 85 cycles, extracted segment, in the CI run | 7,580 MOSFETs | tt 45.6, ss 46.6, ff 45.8 minutes of transient | 5.6 GB each |
 | whole CI run on the schematic, before the segment was drawn (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
@@ -179,12 +218,15 @@ make test
 corner's own values) and prints every figure. `signoff sim` exits non-zero when any row at that corner is missed, so
 make then ends with Error 1 after the figures. `make test` builds the logic for the co-simulation and the layout,
 checks the generated netlists, runs the unit tests, runs `signoff run` on signoff/ml_segment.toml (DRC, LVS and
-extraction of the drawn segment, the segment bench and the planted layout fault) and on signoff/tcam.toml, and prints
+extraction of the drawn segment, the segment bench and the planted layout fault) and on signoff/tcam.toml (the bank,
+critical_row, cell, model, logic and flow benches and the planted circuit and logic faults), and prints
 signoff/pending.
 
 | Target | What it runs |
 |---|---|
-| `make build` | the Icarus image of the logic for the co-simulation, the generated netlists and the layout |
+| `make build` (also `make all`) | the Icarus image of the logic for the co-simulation, the generated netlists and the layout |
+| `make levels` | writes the regular levels (tcam_row, tcam_array, tcam_bank and the bench includes) with `python3 -m tcam.netlist` |
+| `make check-levels` | writes the levels and fails if they differ from the committed ones |
 | `make layout` | the drawn tcam_cell and ml_segment, into build/layout/ |
 | `make drc`, `make lvs`, `make pex` | signoff's DRC, LVS and extraction of the drawn cells (signoff/ml_segment.toml); pex also writes build/extracted/ml_segment.spice |
 | `make segment CORNER=C` | the segment bench on the extracted segment at one corner |
@@ -192,16 +234,19 @@ signoff/pending.
 | `make sim CORNER=C` | the bank bench at one corner |
 | `make mc CORNER=C` | critical_row with its 40 fixed-seed mismatch samples |
 | `make cell CORNER=C` | the cell's standby leakage |
-| `make crossings` | the cell, critical_row and segment benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
+| `make model CORNER=C` | the model bench: block runs, the model fitted to them, and the model against one word on transistors |
+| `make crossings` | the cell, critical_row, segment and model benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
 | `make logic` | the logic bench and the reset test of tcam_ctrl in Icarus, into build/logic/ |
 | `make flow` | the stock OpenROAD flow on tcam_ctrl for sky130hd, into build/flow/, timed at the slow and fast corners |
 | `make unit` | the unit tests of the measurement, the case table, the netlist writer, the logic bench's runner and the flow's report reader |
 | `make test` | build, the check of the generated netlists, the unit tests and `signoff run` on both configurations |
+| `make datasheet` | doc/datasheet.rst and its plots from the last `make test` (build/signoff) |
 | `make clean` | removes build/ |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 (with XSPICE and
 Icarus co-simulation), Icarus Verilog 13, Magic 8.3 and the SKY130 PDK under `$PDK_ROOT`; `make layout-png` also
-needs a Python with KLayout's module (`$PYTHON_EXE`). `make flow` and the flow bench need the OpenROAD flow scripts
+needs a Python with KLayout's module (`$PYTHON_EXE`). The Python scripts need NumPy, the unit tests pytest and
+`make datasheet` Matplotlib. `make flow` and the flow bench need the OpenROAD flow scripts
 at `$FLOW_HOME`, with openroad, yosys (read_slang built in) and klayout on the PATH. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until then `signoff run` ends with `SIGNOFF OPEN`, and every open row is listed with its
 reason in signoff/pending.
