@@ -3,7 +3,7 @@ Crossings
 
 The corners of sign-off (tt, ss and ff) pair slow transistors with low supply and cold, and fast transistors with
 high supply and hot. The crossings run the shortest benches at the other ends that the specification's ranges allow,
-outside CI, with ``make crossings``. It runs the cell bench and critical_row (no mismatch) through
+outside CI, with ``make crossings``. It runs the cell bench, critical_row (no mismatch) and the model bench through
 benches/crossings.toml, and the segment bench through benches/segment_crossings.toml. Both add the corners of
 benches/crossing_corners.toml to those of their sign-off configuration.
 
@@ -172,3 +172,62 @@ The discharge time runs from the mismatching search line at half vdd to miss at 
 wait of a stage-2 segment for eval2. The window follows the same pattern as in critical_row, widest at sf and
 narrowest at fs. The passive crossings give the figures of ss and ff: the extracted capacitors are fixed values,
 which the corner's capacitor setting does not scale.
+
+Model
+-----
+
+The model bench fits the model to its block runs at each corner and compares it with one word on transistors. Every
+corner met the 15% of model_delay. The figures are from one run of ``signoff sim benches/crossings.toml model`` at
+these corners on 2026-12-21 (model against the extracted segment, the other blocks on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay error (%)
+     - Codes compared
+     - Model window, trimmed code
+     - Hold disagreements above
+     - Model droop (mV)
+   * - ss
+     - 10.8
+     - 0 to 2
+     - 0 to 4, 2
+     - 1
+     - 11.2
+   * - ff_low_supply
+     - 3.4
+     - 0, 1
+     - 0 to 3, 1
+     - 0
+     - 21.3
+   * - sf
+     - 4.2
+     - 0 to 2
+     - 0 to 5, 2
+     - 0
+     - 13.4
+   * - fs
+     - 5.6
+     - 0, 1
+     - 0 to 2, 1
+     - 0
+     - 17.1
+   * - ss_passives_low
+     - 10.8
+     - 0 to 2
+     - 0 to 4, 2
+     - 1
+     - 11.2
+   * - ff_passives_high
+     - 5.9
+     - 0, 1
+     - 0 to 3, 1
+     - 0
+     - 17.8
+
+The error is largest at ss, where code 2 is compared because its keeper carries 59.9% of the match current, just
+under the 60% bound, and where the model's stage-2 segment discharges at code 4 while the transistors hold. The
+model's window counts a stage-2 discharge anywhere in the 5 ns evaluation, so it reaches higher codes than the
+calibration's, which needs R1's flag before the falling edge. The passive crossings give the figures of ss and ff,
+because the blocks hold no kit resistor or capacitor and the extracted capacitors are fixed values.
