@@ -257,7 +257,9 @@ def specification_table(specs, values, pending):
             value = worst(found[corner], spec)
             cells.append(number(value))
             states.append(meets(value, spec))
-        if spec.get("stretch"):
+        if "min" not in spec and "max" not in spec:
+            status = "printed"
+        elif spec.get("stretch"):
             status = "stretch, met" if all(states) else "stretch, not met"
         elif all(states):
             status = "met"

@@ -98,7 +98,8 @@ each figure tagged as model, schematic or extracted and naming its run. `make da
 
 The figures below come from the drawn segment, extracted (capacitance only), with the other blocks on the schematic
 with junction areas and estimated wire loads outside the segment. They are from `signoff sim signoff/tcam.toml BENCH
---corner C` and `signoff sim signoff/ml_segment.toml segment --corner C` runs of the final design on 2026-12-21.
+--corner C` and `signoff sim signoff/ml_segment.toml segment --corner C` runs of the final design on 2026-12-21, and
+the whole CI run of the same day gave the same figures.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,580
 MOSFETs with tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
 half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1,
@@ -124,7 +125,12 @@ includes from their schematics as its fixtures. The cell bench runs the extracte
 | Falling-edge gap, ns (bank) | positive | 0.51 | 0.81 | 0.38 |
 | Read margin to the falling edge, ns (bank) | positive | 3.74 | 3.07 | 4.04 |
 | Lowest bit line over the 32 searches, mV (bank) | at least 1500 | 1733 | 1560 | 1908 |
+| Flags settled after the rising edge, ns (bank) | at most 4.6 | 3.00 | 4.43 | 2.33 |
+| Read data settled after the rising edge, ns (bank) | at most 2.5 | 1.26 | 1.93 | 0.96 |
+| Flags and read data held after the falling edge, ns (bank) | at least 1.1, 2.4 at ss | 1.67 | 2.52 | 1.28 |
 | Model against transistors, worst single-mismatch delay error, % (model) | at most 15 | 2.34 | 10.83 | 5.90 |
+| Failures of the logic bench, unknown outputs of the reset test (logic) | 0 at tt | 0, 0 | | |
+| Setup and hold slack of tcam_ctrl after the flow, worst of slow and fast, ns; routing violations (flow) | at least 0; 0 | 0.230, 0.156; 0 | | |
 
 The energy row is not met: 40.9 fJ/bit at tt against 40. It stays on the pending list with this figure, and the four
 attempts, the analysis and the levers left untried are recorded under Search energy attempts in doc/. The stretch row
@@ -200,12 +206,18 @@ Run cost, measured on this machine (8 cores):
 | bank, 85 cycles, extracted segment, in the CI run | 7,580 MOSFETs | tt 45.6, ss 46.6, ff 45.8 minutes of transient | 5.6 GB each |
 | whole CI run on the schematic, before the segment was drawn (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
 | whole CI run on the extracted segment (.ci/run on a clean clone, 2026-12-21) | | 49.2 minutes | 19.0 GB in use at the peak |
+| model bench in the CI run | | ff 4.8, tt 5.4, ss 5.9 minutes | |
+| logic bench and reset test | 2,009 checks, 3,894 samples | under 1 s | |
+| flow (`make flow`) | 1,105 cells | 3.3 minutes on two cores | |
+| planted faults in the CI run (two on model_delay at three corners, one on logic_bench) | | 12.7 minutes | |
+| whole CI run with the model, logic, flow and datasheet (.ci/run on a clean clone, 2026-12-21) | | 66.9 minutes | 19.0 GB in use at the peak |
 
 Each ngspice run uses one thread. The extracted segment adds coupling capacitors between the segment's nets, which
 lengthens the bank run by about a third, so the bank bench's time limit is 90 minutes, about twice the longest run.
 Three bank runs and three critical-row runs would come to about 20.6 GB, over the 20 GB allowed for, so CI runs
-signoff with five simulations at once. The whole CI run takes 49 minutes, over the 30-minute aim, almost all of it the
-three bank runs side by side, with the 80 critical-row samples running beside them.
+signoff with five simulations at once. The whole CI run takes 67 minutes, over the 30-minute aim: the three bank runs
+side by side with the 80 critical-row samples beside them take about 50 minutes, and the model, logic and flow benches
+and then the planted faults follow them.
 
 ## Set-up
 
