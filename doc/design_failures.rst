@@ -134,12 +134,13 @@ deck includes the two fixtures from their schematics.
 Bank data captured behind logic
 -------------------------------
 
-The first routed run of tcam_ctrl missed setup by 0.87 ns and hold by 0.80 ns at the slow corner. read_error reduced
+The first routed run of tcam_ctrl (the flow bench, on its extracted parasitics, 2026-12-21) missed setup by 0.87 ns
+and hold by 0.80 ns at the slow corner. read_error reduced
 16 bits of rd_z and rd_o, and host_match passed an enable multiplexer, ahead of their falling-edge flops, and the
 constraints held match and read data only until the clock fell at the port, while the capture flops see that edge
 about 1.2 ns later through the clock tree. tcam_ctrl now takes match, rd_z and rd_o straight into flops and decodes
-them after, and the constraints take the bank's own window from the bank bench (flags settled by 4.43 ns at ss, read
-bits by 1.93 ns, both held at least 1.28 ns after the falling edge), which its rows flag_valid, read_valid,
+them after, and the constraints take the bank's own window from the bank bench (extracted segment, final bank runs of
+2026-12-21: flags settled by 4.43 ns at ss, read bits by 1.93 ns, both held at least 1.28 ns after the falling edge), which its rows flag_valid, read_valid,
 output_hold and output_hold_ss now hold.
 
 Model keeper fitted through the feedback pfet
@@ -147,7 +148,7 @@ Model keeper fitted through the feedback pfet
 
 The first model fitted the unit leg to the whole keeper's current at codes 1, 2 and 4, as if the legs alone set it.
 The feedback pfet compresses the codes (at tt and ml = 1.04 V the keeper carries 31, 51 and 77 uA at codes 1, 2
-and 4), so the unit came out 32% low at code 1. A fit of a leg curve with two free terms passed that check, but it
+and 4, DC block runs of the model bench on the extracted segment, 2026-12-21), so the unit came out 32% low at code 1. A fit of a leg curve with two free terms passed that check, but it
 also absorbed a bit 2 drawn at eight units and moved code 1 by only 11%. The model bench now holds kp with its own
 source, measures the three leg groups alone against their drop and the feedback pfet alone against kp, ml and miss,
 and takes the unit as the least-squares unit of the three groups under weights 1, 2 and 4 at every drop. The model's
@@ -156,7 +157,8 @@ keeper then agrees with the measured one within 0.1% at every code.
 Model delay at ss with a constant match-line capacitance
 --------------------------------------------------------
 
-With one match-line capacitance fitted at code 0, the model's delay at ss fell 6 to 13% short of the transistors at
+With one match-line capacitance fitted at code 0, the model's delay at ss (model bench against the word with the
+extracted segment, 2026-12-21) fell 6 to 13% short of the transistors at
 codes 2 and 3, and the error grew with the code. A falling ramp of the match line shows why: its large-signal
 capacitance is 19.6 fF at 1.5 V and 12.6 fF at 0.57 V at ss, and a one-bit discharge against the keeper spends most
 of its time low on the swing. The capacitance fit also took the coupling of the rising g node as match-line charge.
@@ -167,3 +169,20 @@ Malformed deck lines skipped by ngspice
 
 ngspice warns that a malformed instance line is ignored, runs the rest of the deck and exits with 0. The model bench
 treats an ignored line, a fatal message and an aborted analysis as a failed run, as well as a non-zero exit.
+
+Droop fit with the ripple and the leakage in one
+------------------------------------------------
+
+The first droop fit took the supply coupling and a quadratic leakage from one run with ripple, and gave a negative
+leakage at every corner (-102 nA at tt and -490 nA at ff, model bench on the extracted segment, 2026-12-21), because
+the match line of an all-X segment rises by about 17 mV as the search lines and the floating g nodes couple in, which
+the quadratic took for a leakage and the sine for more coupling. The model bench now runs the segment twice, without
+and with ripple, takes the net current from the first over 0.25 ns windows and the coupling from the difference of
+the two, and the model's droop is 13.0 mV at tt and 17.8 mV at ff.
+
+Calibration mapped to half adders
+---------------------------------
+
+The first flow run mapped the calibration's run search into the platform's half-adder cells, and code missed setup
+by 5 ns at the slow corner (flow bench, 2026-12-21). flow/config.mk clears ADDER_MAP_FILE, and gives ABC the period
+in picoseconds, which the flow would otherwise read as 10 ps from the SDC.

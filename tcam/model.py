@@ -11,6 +11,8 @@ from math import erfc, log, log10, pi, sqrt
 
 import numpy as np
 
+from tcam.bank_measure import longest_run
+
 STEP = 1e-12
 
 
@@ -358,16 +360,7 @@ def hold_disagreements(model_delays, transistor_delays, codes):
 def window(hold, discharge):
     """(low, high) of the longest run of codes at which the all-match segment holds and the one-bit segment
     discharges, the lowest on a tie, or None."""
-    best, start = None, None
-    passing = [h and d for h, d in zip(hold, discharge)]
-    for code in range(len(passing) + 1):
-        if code < len(passing) and passing[code]:
-            start = code if start is None else start
-            continue
-        if start is not None and (best is None or code - 1 - start > best[1] - best[0]):
-            best = (start, code - 1)
-        start = None
-    return best
+    return longest_run([h and d for h, d in zip(hold, discharge)])
 
 
 def normal_tail(z):

@@ -132,6 +132,9 @@ includes from their schematics as its fixtures. The cell bench runs the extracte
 | Failures of the logic bench, unknown outputs of the reset test (logic) | 0 at tt | 0, 0 | | |
 | Setup and hold slack of tcam_ctrl after the flow, worst of slow and fast, ns; routing violations (flow) | at least 0; 0 | 0.230, 0.156; 0 | | |
 
+The model row sets the model against one word on transistors with the extracted segment. The logic row is the RTL
+against a behavioural bank, and the flow row the routed layout of tcam_ctrl with its extracted parasitics.
+
 The energy row is not met: 40.9 fJ/bit at tt against 40. It stays on the pending list with this figure, and the four
 attempts, the analysis and the levers left untried are recorded under Search energy attempts in doc/. The stretch row
 eval_tt is lost too, 2.22 ns against 2, because a stage-2 mismatch waits for T, whose discharge slowed with the
@@ -156,7 +159,9 @@ against ml and g, of the leg groups and of the feedback pfet with kp and miss he
 and one-bit discharges of segment 0, of T with the stage timer and of a stage-2 segment at code 0. The model bench
 (`make model`) compares it with one word on transistors (segment 0 and segment 3 mismatching in their farthest
 cells, T, stage_timer, word_sense, sl_driver and code_driver) at code 0 and at every code whose keeper carries at
-most 60% of the match current, which are codes 0 and 1 at tt and ff and codes 0 to 2 at ss.
+most 60% of the match current, which are codes 0 and 1 at tt and ff and codes 0 to 2 at ss. The figures below are
+from `signoff sim signoff/tcam.toml model` at each corner on 2026-12-21, which the CI run of the same day repeated.
+Model figures come from the model, transistor figures from the word with the extracted segment.
 
 | Model figure | tt | ss | ff |
 |---|---|---|---|
@@ -165,7 +170,7 @@ most 60% of the match current, which are codes 0 and 1 at tt and ff and codes 0 
 | Window of the model, trimmed code | 0 to 3, 1 | 0 to 4, 2 | 0 to 3, 1 |
 | Codes above the compared ones where hold or discharge disagree | 0 | 1 | 0 |
 
-The model's error grows with the code, to between 4 and 19% at code 3, because the sense inverter is only a time
+The model's error grows with the code, to between 3.6 and 19.1% at code 3 (same runs), because the sense inverter is only a time
 constant. At ss the model discharges the stage-2 segment at code 4 at 4.75 ns where the transistors hold.
 
 For the droop, the model takes the net current out of the match line of an all-X segment with its keeper off, from a
@@ -346,13 +351,16 @@ floating bits, releases it into unknown inputs through calibration and service, 
 again in service and inside calibration. It samples every output every 0.5 ns from the first assertion of reset and
 prints `logic.unknown_outputs`, the number of outputs that were ever unknown or floating.
 
+The results are from `make logic` and the CI run of 2026-12-21. They come from the RTL against the behavioural bank
+(a model of the bank, no transistors).
+
 | Figure | Limit | Result |
 |---|---|---|
 | failures (logic_bench), of 2009 checks in 18 cases | 0 | 0 |
 | unknown_outputs (logic_reset), 15 outputs over 3894 samples | 0 | 0 |
 
 The planted fault window_middle_rounded_up takes the middle of an even-length window rounded up. The bench then
-counts 7 failures, one in each case with a single expected code whose longest run has an even length.
+counts 7 failures (fault run of `signoff run signoff/tcam.toml`, 2026-12-21), one in each case with a single expected code whose longest run has an even length.
 
 ## Logic timing
 
@@ -373,9 +381,13 @@ within the supply and temperature range. Every time counts from clk at the port,
 The bank's data window comes from the bank bench, which prints it at every corner and holds it with the rows
 flag_valid, read_valid, output_hold and output_hold_ss of signoff/tcam.toml. On the extracted segment the flags settle
 by 4.43 ns after the rising edge at ss and the read bits by 1.93 ns, and both hold 1.28 ns after the falling edge at ff
-and 2.52 ns at ss, until the precharge that follows. code reaches code_driver without a latch, whose legs take 2 ns to
+and 2.52 ns at ss, until the precharge that follows (bank bench on the extracted segment, the CI run of 2026-12-21,
+the same as the bank runs of that day before). The 0.33 ns from the clock to pre falling is from the same ss run. code reaches code_driver without a latch, whose legs take 2 ns to
 settle at ss before pre falls, at least 0.33 ns after the rising edge. tcam_ctrl takes match, rd_z and rd_o straight
 into flops and decodes them after, because no logic fits between the port and the capture within that window.
+
+Slack is taken on the routed layout with its extracted parasitics, from `make flow` and the CI run of 2026-12-21, which
+gave the same figures.
 
 | Figure (flow bench) | Limit | Slow | Fast | Worst |
 |---|---|---|---|---|
@@ -383,6 +395,6 @@ into flops and decodes them after, because no logic fits between the port and th
 | Hold slack, ns | at least 0 | 0.531 | 0.156 | 0.156 |
 | Routing violations | 0 | | | 0 |
 
-The routed block holds 209 flops and 1,105 cells. The flow takes about 3.3 minutes on two cores (`make flow`, 2026-12-21). The flow's
-own repair sees both libraries at once, so it keeps the shorter hold of 1.1 ns at both, which is why it adds delay cells
+The routed block holds 209 flops and 1,105 cells. The flow takes about 3.3 minutes on two cores (`make flow`,
+2026-12-21). The flow's own repair sees both libraries at once, so it keeps the shorter hold of 1.1 ns at both, which is why it adds delay cells
 on rst_n and the match inputs.
