@@ -1,7 +1,13 @@
 CORNER ?= tt
 VDD ?=
 TEMP ?=
-JOBS ?= 5
+# simulations at once: one a core, and no more than the free memory holds with the three bank runs at 5.6 GB each
+# and every other run under 1.5 GB
+BANK_RUN_MB := 5600
+OTHER_RUN_MB := 1500
+JOBS ?= $(shell awk -v cores=$$(nproc) -v bank=$(BANK_RUN_MB) -v other=$(OTHER_RUN_MB) \
+	'/^MemAvailable/ { free = $$2 / 1024; jobs = free >= 3 * bank ? 3 + int((free - 3 * bank) / other) : int(free / bank); \
+	print (jobs > cores ? cores : jobs < 1 ? 1 : jobs) }' /proc/meminfo)
 PYTHON ?= python3
 CONFIG := signoff/tcam.toml
 SEGMENT_CONFIG := signoff/ml_segment.toml
@@ -25,7 +31,7 @@ LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_
 
 LAYOUT := build/layout/ml_segment.gds
 
-.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell model crossings logic flow unit test datasheet clean
+.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell model crossings output-window logic flow unit test datasheet clean
 
 all: build
 
@@ -81,6 +87,10 @@ crossings: layout
 	signoff sim benches/segment_crossings.toml segment --corner $(CROSSINGS) -j 3 --out build/signoff/segment-crossings
 	signoff sim benches/crossings.toml model --corner $(CROSSINGS) -j 3 --out build/signoff/model-crossings
 
+# the logic's hold is timed at its fast and cold library, where the bank's outputs also change soonest
+output-window: build
+	signoff sim $(CONFIG) bank --corner ff --at vdd=1.98 --at temp=-40 --out build/signoff/output-window
+
 logic:
 	$(PYTHON) -m tcam.logic_bench build/logic
 
@@ -91,7 +101,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 test: build check-levels unit
-	signoff run $(SEGMENT_CONFIG) -j 3
+	@echo "simulations at once: $(JOBS)"
+	signoff run $(SEGMENT_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending

@@ -13,12 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from tcam import cases, raw
+from tcam.organisation import ROWS, SEGMENT, SEGMENTS, TABLE_ROWS, WIDTH, WORD_LINES
 
-WIDTH = 16
-SEGMENT = 4
-TABLE_ROWS = 16
-ROWS = 18
-WORD_LINES = ROWS + 1
 BITS_PER_SEARCH = WIDTH * TABLE_ROWS
 GROUPS = ("phase", "sl", "ml", "ws", "stage", "cell", "periph")
 RAIL_MARGIN = 0.2
@@ -228,7 +224,7 @@ def measure(waves, vdd, table, keys):
     for cycle, key in zip(searches, keys):
         for row in range(ROWS):
             word = table[row] if row < TABLE_ROWS else "X" * WIDTH
-            for segment in range(WIDTH // SEGMENT):
+            for segment in range(SEGMENTS):
                 if not segment_matches(word, key, segment):
                     continue
                 name = bank_node(f"xbank.xarray.xrow{row}.xseg{segment}.ml")

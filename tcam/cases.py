@@ -5,9 +5,8 @@ trit (care 0), and trit k belongs to segment k // 4.
 import sys
 from pathlib import Path
 
-WIDTH = 16
-SEGMENT = 4
-ROWS = 16
+from tcam.organisation import SEGMENT, TABLE_ROWS, WIDTH
+
 FOLDER = Path(__file__).resolve().parents[1] / "tests" / "cases"
 
 # words 0..7 fully cared, words 8..15 with eight X trits
@@ -125,7 +124,7 @@ def render():
     for index, key in enumerate(KEYS):
         value, care = parse(key)
         key_lines.append(f"{binary(value, WIDTH)}_{binary(care, WIDTH)} // key {index} {key}\n")
-        flag_lines.append(f"{binary(flags(key), ROWS)} // key {index}\n")
+        flag_lines.append(f"{binary(flags(key), TABLE_ROWS)} // key {index}\n")
     return {
         "table.mem": "".join(table_lines),
         "keys.mem": "".join(key_lines),
