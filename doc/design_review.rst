@@ -84,7 +84,7 @@ Findings
      - critical_row with replica writes cost 1.6 to 6.7 minutes a sample.
      - puts CI at risk
      - Rows from .ic and no replica writes. The staged critical row has 1,405 MOSFETs and 12 evaluations (S4).
-       Circuit faults aim at model_delay.
+       Circuit faults aim at model_delay_tt, the model comparison held at tt alone.
      - README records critical_row's MOSFET count and time per sample.
    * - R10
      - A calibration capture on R1's falling flag gave an unknown in the adc bridge and an unknown code on every keeper.

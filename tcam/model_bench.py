@@ -29,8 +29,14 @@ STOP = EVAL_RISE + EVALUATION
 STAGE2_EVAL2 = 1.2e-9
 DROOP_STOP = EVAL_RISE + EVALUATION
 SWEEP_STEP = 0.01
-GRID_STEP = 0.02
-MISS_LEVELS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)
+FIXTURE_STEP = 25e-12
+
+# the feedback pfet is swept on a coarse grid and carried onto the model's finer one, because with
+# ngbehavior=hsa, which the sign-off start-up file sets, ngspice solves every point of a DC sweep from scratch
+# a discharge ends when miss reaches vdd/2, so no level between 0.5 and 1.0 is needed
+GRID_STEP = 0.05
+TABLE_STEP = 0.02
+MISS_LEVELS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 1.0)
 RAMP_START = 0.5e-9
 RAMP = 2e-9
 
@@ -45,6 +51,9 @@ RIPPLE_START = EVAL_RISE + EDGE
 MISMATCH_SEEDS = tuple(range(1, 9))
 TABLE_SEGMENTS = 64
 GATE_LEVELS = (0.35, 0.45, 0.55, 0.65, 0.8, 1.0)
+
+# a margin needs only the match current at full g, so a sample sweeps that level and the keeper at the trimmed code
+SAMPLE_LEVELS = (1.0,)
 
 # stored trits of the word under test: trit 3 (segment 0, farthest cell) holds 0 and trit 15 (segment 3) holds 1,
 # the other trits are X with their columns uncared
@@ -187,7 +196,7 @@ def fixture_deck(header, netlist, vdd):
         body += code_levels(code, vdd, True)
         for search, setting in SEARCHES.items():
             body += [f"alter vkey3 = {vdd * setting['key3']:.6g}", f"alter vkey15 = {vdd * setting['key15']:.6g}",
-                     f"tran 10p {STOP:.4g}", f"write fixture_{search}_code{code}.raw"]
+                     f"tran {FIXTURE_STEP:.4g} {STOP:.4g}", f"write fixture_{search}_code{code}.raw"]
     saves = ["v(sl3)", "v(slb15)", "v(sl_far)", "v(match)", "v(miss0)", "v(miss3)", "v(t_miss)", "v(eval2_n)",
              "v(en)", "v(xseg0.ml)", "v(xseg3.ml)", "v(xt.ml)"]
     return "\n".join(lines + [""] + control(body, saves)) + "\n"
@@ -218,16 +227,19 @@ def dc_sources():
             + [f"vken{bit} ken_n{bit} 0 {{vdd}}" for bit in range(3)])
 
 
-def match_deck(header, probe, vdd):
-    """Match current against ml at several g levels, and the whole keeper's current at every code."""
+def match_deck(header, probe, vdd, levels=GATE_LEVELS, codes=tuple(range(CODES))):
+    """Match current against ml at the g levels, and the whole keeper's current at the codes (code 0 first, as the
+    background of the others)."""
+    if not codes or codes[0] != 0:
+        raise BenchError("the match deck needs code 0 first")
     lines = ["model blocks: match and keeper currents of one segment with its match line held", ""]
     lines += [f".include {header}", f".include {probe}", ""] + dc_sources() + [dc_probe("kp")]
     body = []
     sweep = f"dc vml 0 {vdd:.6g} {SWEEP_STEP * vdd:.6g}"
-    for level in GATE_LEVELS:
+    for level in levels:
         body += [f"alter vsl3 = {level * vdd:.6g}", sweep, f"write dc_match_{round(level * 100)}.raw"]
     body += ["alter vsl3 = 0"]
-    for code in range(CODES):
+    for code in codes:
         body += code_levels(code, vdd, False) + [sweep, f"write dc_code{code}.raw"]
     saves = ["i(vml)", "v(kp)", "v(miss)", "v(xdut.xc3_g)"]
     return "\n".join(lines + [""] + control(body, saves)) + "\n"
@@ -382,13 +394,14 @@ def keeper_ratio(keeper_current, match_current, ml, threshold):
     return float(np.max(keeper_current[above] / match_current[above]))
 
 
-def dc_currents(folder, vdd):
-    """Match table, keeper current at every code and the sense threshold from the match deck's sweeps."""
+def dc_currents(folder, vdd, gate_levels=GATE_LEVELS, codes=tuple(range(CODES))):
+    """Match table, keeper current and its largest share of the full-g match current at the codes (by code), and
+    the sense threshold from the match deck's sweeps."""
     base = sweep(folder / "dc_code0.raw")
     ml = base["v(v-sweep)"]
     background = base["i(vml)"]
     rows, levels = [], []
-    for level in GATE_LEVELS:
+    for level in gate_levels:
         data = sweep(folder / f"dc_match_{round(level * 100)}.raw")
         if len(data["i(vml)"]) != len(ml):
             raise MeasureError("match sweeps of unequal length")
@@ -396,10 +409,10 @@ def dc_currents(folder, vdd):
         levels.append(float(np.median(data["v(xdut.xc3_g)"])))
     match = model.MatchCurrent(ml, np.array(levels), np.array(rows))
     threshold = model.sense_threshold(ml, base["v(miss)"], vdd)
-    keepers = [np.zeros_like(ml)] + [sweep(folder / f"dc_code{code}.raw")["i(vml)"] - background
-                                     for code in range(1, CODES)]
+    keepers = {code: np.zeros_like(ml) if code == 0 else sweep(folder / f"dc_code{code}.raw")["i(vml)"] - background
+               for code in codes}
     full = match(ml, np.full(len(ml), vdd))
-    ratios = [keeper_ratio(current, full, ml, threshold) for current in keepers]
+    ratios = {code: keeper_ratio(current, full, ml, threshold) for code, current in keepers.items()}
     return ml, match, threshold, keepers, ratios
 
 
@@ -422,7 +435,15 @@ def fit_keeper(folder, vdd):
         grid = (kp[:columns], ml[::columns])
         tables.append(data["i(vml)"].reshape(-1, columns))
     miss = np.array(MISS_LEVELS) * vdd
-    return model.Keeper(vdd, drop, unit, miss, grid[1], grid[0], np.array(tables))
+    fine = np.linspace(0.0, vdd, round(1 / TABLE_STEP) + 1)
+    tables = [bilinear(table, grid[0], grid[1], fine) for table in tables]
+    return model.Keeper(vdd, drop, unit, miss, fine, fine, np.array(tables))
+
+
+def bilinear(table, kp, ml, fine):
+    """A feedback table (one row an ml level, one column a kp level) carried onto the fine grid on both axes."""
+    along_kp = np.array([np.interp(fine, kp, row) for row in table])
+    return np.array([np.interp(fine, ml, column) for column in along_kp.T]).T
 
 
 def fit_search(folder, vdd, match, keeper, transfer, threshold):
@@ -514,13 +535,15 @@ def transistor_delays(folder, vdd):
 def mismatch_margins(folder, header, vdd, code, segment, coupling, leakage):
     """Discharge and hold margins at code over the fixed-seed mismatch set of the match deck: the keeper's
     share of the match current below one, and the droop below the swing to the sense threshold."""
+    sample_codes = (0, code) if code else (0,)
     discharge, hold = [], []
     for seed in MISMATCH_SEEDS:
         place = folder / f"mismatch{seed}"
         place.mkdir(exist_ok=True)
         (place / "header.spice").write_text(mismatch_header(header, seed))
-        run_deck(place, "match", match_deck(place / "header.spice", folder / "probe.spice", vdd))
-        ml, _, threshold, keepers, ratios = dc_currents(place, vdd)
+        run_deck(place, "match", match_deck(place / "header.spice", folder / "probe.spice", vdd, SAMPLE_LEVELS,
+                                            sample_codes))
+        ml, _, threshold, keepers, ratios = dc_currents(place, vdd, SAMPLE_LEVELS, sample_codes)
         discharge.append(1 - ratios[code])
         curve = np.interp(segment.keeper.ml, ml, keepers[code])
         _, levels = segment.droop(curve, leakage, coupling, ripple_at(vdd), PRE_FALL + EDGE, DROOP_STOP)
@@ -555,7 +578,8 @@ def main():
         run_deck(folder, name, text)
 
     # fit
-    ml, match, threshold, keepers, ratios = dc_currents(folder, vdd)
+    ml, match, threshold, _, by_code = dc_currents(folder, vdd)
+    ratios = [by_code[code] for code in range(CODES)]
     keeper = fit_keeper(folder, vdd)
     transfer = np.interp(keeper.ml, ml, sweep(folder / "dc_code0.raw")["v(miss)"])
     search = fit_search(folder, vdd, match, keeper, transfer, threshold)

@@ -295,3 +295,92 @@ def test_sweep_read_as_a_transient_fails(tmp_path):
 def test_failing_deck_stops_the_bench(tmp_path):
     with pytest.raises(mb.BenchError):
         mb.run_deck(tmp_path, "broken", "broken deck\nr1 a\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+
+
+def write_sweep(path, ml, columns):
+    names = ["v(v-sweep)"] + list(columns)
+    lines = ["Title: t", "Plotname: DC transfer characteristic", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(ml)}", "Variables:"] + [f"\t{k}\t{name}\tv" for k, name in enumerate(names)]
+    table = np.column_stack([ml] + [columns[name] for name in columns]).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def test_match_deck_of_a_sample_sweeps_only_its_codes():
+    deck = mb.match_deck("h.spice", "p.spice", VDD, (1.0,), (0, 3))
+    assert deck.count("\ndc vml ") == 3
+    assert [line for line in deck.splitlines() if line.startswith("write")] == [
+        "write dc_match_100.raw", "write dc_code0.raw", "write dc_code3.raw"]
+    code3 = deck.split("write dc_code0.raw")[1]
+    assert "alter vken0 = 0\nalter vken1 = 0\nalter vken2 = 1.8\n" in code3
+    assert mb.match_deck("h.spice", "p.spice", VDD).count("\ndc vml ") == 6 + 8
+    with pytest.raises(mb.BenchError):
+        mb.match_deck("h.spice", "p.spice", VDD, (1.0,), (3,))
+
+
+def test_dc_currents_of_a_sample(tmp_path):
+    ml = np.linspace(0, VDD, 101)
+    background = np.full_like(ml, 1e-9)
+    miss = np.where(ml < 0.9, VDD, 0.0)
+    gate = np.full_like(ml, VDD)
+    write_sweep(tmp_path / "dc_code0.raw", ml, {"i(vml)": background, "v(kp)": ml, "v(miss)": miss,
+                                                "v(xdut.xc3_g)": gate})
+    write_sweep(tmp_path / "dc_match_100.raw", ml, {"i(vml)": background - 100e-6, "v(kp)": ml, "v(miss)": miss,
+                                                    "v(xdut.xc3_g)": gate})
+    keeper = np.linspace(60e-6, 20e-6, len(ml))
+    write_sweep(tmp_path / "dc_code3.raw", ml, {"i(vml)": background + keeper, "v(kp)": ml, "v(miss)": miss,
+                                                "v(xdut.xc3_g)": gate})
+    _, _, threshold, keepers, ratios = mb.dc_currents(tmp_path, VDD, (1.0,), (0, 3))
+    assert threshold == pytest.approx(0.9, abs=0.02)
+    assert sorted(ratios) == [0, 3]
+    assert ratios[0] == 0
+    assert keepers[3] == pytest.approx(keeper)
+    assert ratios[3] == pytest.approx(0.4, rel=0.02)
+    with pytest.raises(OSError):
+        mb.dc_currents(tmp_path, VDD, (1.0,), (0, 5))
+
+
+def test_feedback_table_is_carried_onto_the_fine_grid_by_axis():
+    coarse = np.linspace(0, VDD, 6)
+    fine = np.linspace(0, VDD, 11)
+    table = np.array([[2 * kp + 5 * ml for kp in coarse] for ml in coarse])
+    found = mb.bilinear(table, coarse, coarse, fine)
+    assert found.shape == (11, 11)
+    assert found == pytest.approx(np.array([[2 * kp + 5 * ml for kp in fine] for ml in fine]))
+    assert found[3, 7] == pytest.approx(2 * fine[7] + 5 * fine[3])
+
+
+def test_keeper_fit_from_coarse_feedback_sweeps(tmp_path, monkeypatch):
+    monkeypatch.setattr(mb, "MISS_LEVELS", (0.0, 1.0))
+    drop = np.linspace(0, VDD, 101)
+    for weight in mb.LEG_WEIGHTS:
+        write_sweep(tmp_path / f"dc_legs{weight}.raw", drop, {"i(vml)": 0 * drop, "i(vkp)": weight * 1e-5 * drop[::-1],
+                                                              "v(ml)": 0 * drop, "v(kp)": drop})
+    coarse = np.linspace(0, VDD, round(1 / mb.GRID_STEP) + 1)
+    kp, ml = np.tile(coarse, len(coarse)), np.repeat(coarse, len(coarse))
+    for level in mb.MISS_LEVELS:
+        current = np.maximum(kp - ml, 0) * 1e-4 * (1 - level)
+        write_sweep(tmp_path / f"dc_feedback_{round(level * 100)}.raw", kp, {"i(vml)": current, "i(vkp)": -current,
+                                                                             "v(ml)": ml, "v(kp)": kp})
+    keeper = mb.fit_keeper(tmp_path, VDD)
+    assert len(keeper.ml) == len(keeper.kp) == round(1 / mb.TABLE_STEP) + 1
+    assert keeper.feedback.shape == (2, len(keeper.ml), len(keeper.kp))
+    assert keeper.feedback[0, 10, 40] == pytest.approx((keeper.kp[40] - keeper.ml[10]) * 1e-4)
+    assert keeper.feedback[1] == pytest.approx(0)
+    assert keeper.legs(1, VDD - 0.9) == pytest.approx(0.9e-5)
+    (tmp_path / "dc_feedback_100.raw").write_bytes(b"garbled")
+    with pytest.raises(raw.RawError):
+        mb.fit_keeper(tmp_path, VDD)
+
+
+def test_keeper_deck_sweeps_the_coarse_grid_at_every_miss_level():
+    deck = mb.keeper_deck("h.spice", "p.spice", VDD)
+    step = mb.GRID_STEP * VDD
+    assert deck.count(f"dc vkp 0 1.8 {step:.6g} vml 0 1.8 {step:.6g}") == len(mb.MISS_LEVELS)
+    assert mb.GRID_STEP >= mb.TABLE_STEP and (1 / mb.GRID_STEP) == pytest.approx(round(1 / mb.GRID_STEP))
+
+
+def test_fixture_runs_every_code_for_both_searches_to_the_end_of_evaluation():
+    deck = mb.fixture_deck("h.spice", "c.spice", VDD)
+    runs = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert runs == [f"tran {mb.FIXTURE_STEP:.4g} {mb.STOP:.4g}"] * (2 * mb.CODES)
+    assert mb.STOP == pytest.approx(mb.EVAL_RISE + mb.EVALUATION)
