@@ -128,7 +128,7 @@ includes from their schematics as its fixtures. The cell bench runs the extracte
 | Flags settled after the rising edge, ns (bank) | at most 4.6 | 3.00 | 4.43 | 2.33 |
 | Read data settled after the rising edge, ns (bank) | at most 2.5 | 1.26 | 1.93 | 0.96 |
 | Flags and read data held after the falling edge, ns (bank) | at least 1.1, 2.4 at ss | 1.67 | 2.52 | 1.28 |
-| Model against transistors, worst single-mismatch delay error, % (model) | at most 15 | 2.34 | 10.83 | 5.90 |
+| Model against transistors, worst single-mismatch delay error, % (model) | at most 15 | 2.36 | 10.80 | 6.04 |
 | Failures of the logic bench, unknown outputs of the reset test (logic) | 0 at tt | 0, 0 | | |
 | Setup and hold slack of tcam_ctrl after the flow, worst of slow and fast, ns; routing violations (flow) | at least 0; 0 | 0.230, 0.156; 0 | | |
 
@@ -160,18 +160,25 @@ and one-bit discharges of segment 0, of T with the stage timer and of a stage-2 
 (`make model`) compares it with one word on transistors (segment 0 and segment 3 mismatching in their farthest
 cells, T, stage_timer, word_sense, sl_driver and code_driver) at code 0 and at every code whose keeper carries at
 most 60% of the match current, which are codes 0 and 1 at tt and ff and codes 0 to 2 at ss. The figures below are
-from `signoff sim signoff/tcam.toml model` at each corner on 2026-12-21, which the CI run of the same day repeated.
+from `signoff sim signoff/tcam.toml model` at each corner on 2026-12-21, with the sweeps and the fixture step given
+under Run cost.
 Model figures come from the model, transistor figures from the word with the extracted segment.
 
 | Model figure | tt | ss | ff |
 |---|---|---|---|
-| Segment 0 at code 1, model and transistors, ns | 0.901, 0.883 | 1.186, 1.200 | 0.749, 0.707 |
-| Stage 2 at code 1, model and transistors, ns | 2.154, 2.205 | 3.171, 3.326 | 1.691, 1.668 |
+| Segment 0 at code 1, model and transistors, ns | 0.901, 0.881 | 1.185, 1.199 | 0.749, 0.706 |
+| Stage 2 at code 1, model and transistors, ns | 2.154, 2.204 | 3.170, 3.325 | 1.691, 1.668 |
 | Window of the model, trimmed code | 0 to 3, 1 | 0 to 4, 2 | 0 to 3, 1 |
 | Codes above the compared ones where hold or discharge disagree | 0 | 1 | 0 |
 
 The model's error grows with the code, to between 3.6 and 19.1% at code 3 (same runs), because the sense inverter is only a time
-constant. At ss the model discharges the stage-2 segment at code 4 at 4.75 ns where the transistors hold.
+constant. At ss the model discharges the stage-2 segment at code 4 at 4.72 ns where the transistors hold.
+
+The planted circuit faults aim at row model_delay_tt, the same comparison held at tt alone, because a fault reruns its
+row at every corner of the row. keeper_bit2_eight_units (the bit-2 keeper legs drawn 0.84 um wide) raises the delay
+error to 18.6% and code_bits_swapped (code0 and code1 swapped in code_driver's port list) to 17.1% (model bench at tt
+with the fault planted, 2026-12-21). code_driver is simulated only by the bank bench and by the model bench's word, so
+the model bench is the cheaper of the two to catch the second.
 
 For the droop, the model takes the net current out of the match line of an all-X segment with its keeper off, from a
 run without ripple, and the share of a supply ripple that reaches the floating match line, from the same run with
@@ -206,15 +213,16 @@ Run cost, measured on this machine (8 cores):
 | bank, 85 cycles, extracted segment | 7,580 MOSFETs, 36,900 extracted capacitors in 73 segments | tt 46.7, ss 47.5, ff 46.6 minutes of transient, three to six other simulations running | 5.6 GB each |
 | critical_row, one sample, extracted segment | 1,405 MOSFETs, 12 evaluations | 60 s alone, 2 to 3 minutes with seven other simulations running | 1.0 GB |
 | segment bench, extracted segment | 78 MOSFETs and the drivers, 27 transients | 25 s | 0.15 GB |
-| model bench, extracted segment | block runs, 8 mismatch samples of the DC block, 16 transients of one word | tt 3.6, ss 4.3, ff 3.2 minutes, three corners side by side | 0.4 GB |
+| model bench, extracted segment | block runs, 8 mismatch samples of the DC block, 16 transients of one word | tt 2.4, ss 2.4, ff 1.8 CPU minutes, one corner at a time | 0.4 GB |
 | DRC, LVS and extraction of tcam_cell and ml_segment (signoff) | | about 10 s | |
 | bank, 85 cycles, extracted segment, in the CI run | 7,580 MOSFETs | tt 45.6, ss 46.6, ff 45.8 minutes of transient | 5.6 GB each |
 | whole CI run on the schematic, before the segment was drawn (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
 | whole CI run on the extracted segment (.ci/run on a clean clone, 2026-12-21) | | 49.2 minutes | 19.0 GB in use at the peak |
-| model bench in the CI run | | ff 4.8, tt 5.4, ss 5.9 minutes | |
+| model bench in the CI run, before its sweeps were cut | | ff 4.8, tt 5.4, ss 5.9 minutes | |
 | logic bench and reset test | 2,009 checks, 3,894 samples | under 1 s | |
 | flow (`make flow`) | 1,105 cells | 3.3 minutes on two cores | |
 | planted faults in the CI run (two on model_delay at three corners, one on logic_bench) | | 12.7 minutes | |
+| planted circuit faults, each rerunning model_delay_tt at tt (2026-12-21) | | keeper_bit2_eight_units 2.1, code_bits_swapped 2.3 CPU minutes | 0.4 GB |
 | whole CI run with the model, logic, flow and datasheet (.ci/run on a clean clone, 2026-12-21) | | 66.9 minutes | 19.0 GB in use at the peak |
 
 Each ngspice run uses one thread. The extracted segment adds coupling capacitors between the segment's nets, which
@@ -223,6 +231,30 @@ Three bank runs and three critical-row runs would come to about 20.6 GB, over th
 signoff with five simulations at once. The whole CI run takes 67 minutes, over the 30-minute aim: the three bank runs
 side by side with the 80 critical-row samples beside them take about 50 minutes, and the model, logic and flow benches
 and then the planted faults follow them.
+
+The model bench spends its time in the DC sweeps and in the fixture. With ngbehavior=hsa, which the sign-off start-up
+file sets, ngspice solves every point of a DC sweep as a new operating point, about 20 Newton iterations a point
+against 3 when a point starts from the one before. The bench therefore sweeps the feedback pfet on a grid of 0.05 vdd
+in kp and ml, at miss levels of 0 to 0.5 vdd in steps of 0.1 vdd and at vdd (a discharge ends when miss reaches
+vdd/2), and carries the table onto the model's grid of 0.02 vdd by bilinear interpolation. Each mismatch sample
+sweeps only what its margins use, the match current at full g and the keeper at code 0 and at the trimmed code. The
+fixture's 16 transients run with a 25 ps step. Against the bench before these cuts (a 0.02 vdd grid at nine miss
+levels, the whole match deck for every sample and a 10 ps step), the model's delays moved by at most 0.13%, the
+transistors' by at most 0.35%, the delay error by at most 0.14 points and every other figure by at most 0.02%
+(`signoff sim` at each corner, 2026-12-21).
+
+| Model bench part, CPU seconds at tt | Before the cuts | After |
+|---|---|---|
+| match deck, 14 DC sweeps | 10.3 | 11.9 |
+| keeper deck, leg groups and feedback pfet | 150.9 | 29.4 |
+| six block transients (ramp, segment 0, T, stage 2, droop, ripple) | 12.0 | 13.1 |
+| fixture, 16 transients of one word | 115.3 | 69.3 |
+| 8 mismatch samples | 79.8 | 25.2 |
+| fits and model in Python | 12.4 | 10.1 |
+
+The parts are the CPU time of each ngspice run, and of the bench's own process for the fits, in one run of the
+bench at tt on 2026-12-21 with the sign-off environment. The whole `signoff sim` took 5.8, 7.6 and 5.7 CPU minutes
+at tt, ss and ff before the cuts and 2.4, 2.4 and 1.8 after.
 
 ## Set-up
 
