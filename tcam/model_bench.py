@@ -29,6 +29,7 @@ STOP = EVAL_RISE + EVALUATION
 STAGE2_EVAL2 = 1.2e-9
 DROOP_STOP = EVAL_RISE + EVALUATION
 SWEEP_STEP = 0.01
+# the word's delays at 25 ps lie within 0.35% of those at 10 ps, for 40% less time
 FIXTURE_STEP = 25e-12
 
 # the feedback pfet is swept on a coarse grid and carried onto the model's finer one, because with
