@@ -218,6 +218,16 @@ def cell_ic(cell, z, o, high="{vdd}"):
     return f"v({cell}_z)={level(z)} v({cell}_z_n)={level(1 - z)} v({cell}_o)={level(o)} v({cell}_o_n)={level(1 - o)}"
 
 
+def cell_hold(cell, z, o):
+    """Sources that hold a cell's z and o nodes at its stored trit in the operating point alone."""
+    lines = []
+    for side, bit in (("z", z), ("o", o)):
+        node = f"{cell}_{side}"
+        level = "{vdd}" if bit else "0"
+        lines.append(f"bhold_{node.replace('.', '_')} {node} 0 i=time > 0 ? 0 : v({node}) - {level}")
+    return lines
+
+
 def critical_rows():
     """R0, R1, table row 0 and t of the critical row, their stored trits, search-line drivers and the other rows' load."""
     out = [MARK, "", "* rows 16 (R0), 17 (R1) and 0, bit lines precharged, word lines low"]
@@ -240,12 +250,15 @@ def critical_rows():
     words = {16: stored_trits(PATTERN, R0_CARE), 17: stored_trits(miss_word, 0xFFFF), 0: stored_trits(PATTERN, 0xFFFF)}
     out += ["", f"* R0 holds ({PATTERN:04x}, {R0_CARE:04x}) hex as (value, care), R1 the pattern with trit {R1_TRIT} "
                 f"inverted, row 0 the pattern, t trit 0 in its farthest cell"]
+    out += ["* each 1 S hold conducts only in the operating point (time 0) before each transient, in place of .ic,",
+            "* because ngspice scans the whole matrix for every .ic node in every iteration of that operating point;",
+            "* the latch sets the complement nodes itself"]
     for r, trits in words.items():
         for s in range(WIDTH // SEGMENT):
-            parts = [cell_ic(f"xrow{r}.xseg{s}.xc{i}", *trits[s * SEGMENT + i]) for i in range(SEGMENT)]
-            out += [".ic " + " ".join(parts[:2]), ".ic " + " ".join(parts[2:])]
-    timing = [cell_ic(f"xt.xc{i}", *((1, 0) if i == SEGMENT - 1 else (0, 0))) for i in range(SEGMENT)]
-    out += [".ic " + " ".join(timing[:2]), ".ic " + " ".join(timing[2:])]
+            for i in range(SEGMENT):
+                out += cell_hold(f"xrow{r}.xseg{s}.xc{i}", *trits[s * SEGMENT + i])
+    for i in range(SEGMENT):
+        out += cell_hold(f"xt.xc{i}", *((1, 0) if i == SEGMENT - 1 else (0, 0)))
 
     out += ["", f"* search-line drivers, the pattern with every column cared; columns {SEGMENT0_TRIT} and {R1_TRIT} "
                 "take their key from the bench"]
