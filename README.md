@@ -102,10 +102,12 @@ with junction areas and estimated wire loads outside the segment. They are from 
 the whole CI run of the same day gave the same figures.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,580
 MOSFETs with tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
-half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1,
-T with the stage timer and one table row, and runs 40 fixed-seed mismatch samples at ss and at ff. The segment bench
-runs one drawn segment alone as a stage-2 segment, driven by sl_driver and loaded by word_sense, which the deck
-includes from their schematics as its fixtures. The cell bench runs the extracted cell.
+half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1, T
+with the stage timer and one table row, and runs 40 fixed-seed mismatch samples at ss and at ff. It writes the
+waveforms of each evaluation, and tcam/critical_row_measure.py counts a flag as right only within 20% of vdd of its
+rail at the falling edge, as the bank measurement does, while the trim itself reads R0 and R1 at vdd/2 as the logic
+does. The segment bench runs one drawn segment alone as a stage-2 segment, driven by sl_driver and loaded by
+word_sense, which the deck includes from their schematics as its fixtures. The cell bench runs the extracted cell.
 
 | Figure (bench) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -118,6 +120,7 @@ includes from their schematics as its fixtures. The cell bench runs the extracte
 | Sense errors after trim, 40 mismatch samples (critical_row) | 0 at ss and ff | | 0 | 0 |
 | Sense errors at the default code, 40 samples (critical_row) | printed | | 0 | 0 |
 | Single-mismatch evaluation, slower of segment 0 and segment 3, ns (critical_row) | at most 2 at tt (stretch) | 2.22, not met | 3.34 | 1.71 |
+| Stage-2 one-bit-mismatch search time at each sample's trimmed code, eval to flag, worst of 40 samples, ns (critical_row) | at most 4 at ss and ff | | 3.75 | 1.93 |
 | Standby leakage per cell, nA (cell) | at most 1 at ff (stretch) | 0.033 | 0.026 | 0.200 |
 | Trimmed code, window (bank) | | 1, 0 to 3 | 1, 0 to 2 | 1, 0 to 3 |
 | Stage margin, T's miss to eval2, ns (bank) | at least 0.2 | 0.43 | 0.60 | 0.33 |
@@ -143,9 +146,12 @@ estimated wire loads.
 
 In critical_row (plain runs) the single-mismatch evaluation in segment 0 is 0.86, 1.18 and 0.70 ns at tt, ss and ff,
 R0 holds at code 7, R1 discharges at code 0 and still matches at code 7 at every corner, and the stage margin is 0.45,
-0.64 and 0.37 ns. Over the 40 mismatch samples at each of ss and ff the window's lower edge lies at code 0, its upper
-edge at 2 (ss) or at 2 or 3 (ff), the trimmed code is 1, and the stage margin is at least 0.36 ns. The segment bench
-finds the window 0 to 3 and code 1 at every corner, with a droop of 6.1, 9.2 and 5.4 mV and a slowest one-bit
+0.64 and 0.37 ns. The stage-2 one-bit mismatch takes 2.39, 3.56 and 1.86 ns from eval at the search-line drivers to
+the flag at the trimmed code. Over the 40 mismatch samples at each of ss and ff the window's lower edge lies at code
+0, its upper edge at 2 (ss) or at 2 or 3 (ff), the trimmed code is 1, and the stage margin is at least 0.36 ns. Every
+flag of those samples lies within 2% of vdd of its rail at the falling edge, at the trimmed and at the default code,
+and the stage-2 search time is at most 3.75 ns at ss and 1.93 ns at ff (critical_row runs of 2026-12-21). The segment
+bench finds the window 0 to 3 and code 1 at every corner, with a droop of 6.1, 9.2 and 5.4 mV and a slowest one-bit
 discharge of 2.07, 2.60 and 1.83 ns (the latter includes its 1.2 ns wait for eval2). The crossings (slow and cold,
 fast and hot at 1.62 V, sf, fs, and the passives against the transistors) are recorded in doc/crossings.rst.
 
@@ -204,7 +210,8 @@ Run cost, measured on this machine (8 cores):
 |---|---|---|---|
 | bank, 85 cycles, on the schematic before the segment was drawn | 7,580 MOSFETs | tt 34.9, ss 36.9, ff 34.5 minutes of transient, three to six other simulations running | 5.6 GB each |
 | bank, 85 cycles, extracted segment | 7,580 MOSFETs, 36,900 extracted capacitors in 73 segments | tt 46.7, ss 47.5, ff 46.6 minutes of transient, three to six other simulations running | 5.6 GB each |
-| critical_row, one sample, extracted segment | 1,405 MOSFETs, 12 evaluations | 60 s alone, 2 to 3 minutes with seven other simulations running | 1.0 GB |
+| critical_row, one sample, extracted segment, before the cut below | 1,405 MOSFETs, 12 evaluations | 60 s alone, 2 to 3 minutes with seven other simulations running; 112 CPU-s for sample 1 at ss beside six other simulations (2026-12-21) | 1.0 GB |
+| critical_row, one sample, extracted segment | 1,405 MOSFETs, 12 evaluations of 5.1 ns | 60 CPU-s for sample 1 at ss, run right after the line above; on average 61 CPU-s at ss and 58 at ff over the 40 samples and the plain run, beside six to seven other simulations | 1.0 GB |
 | segment bench, extracted segment | 78 MOSFETs and the drivers, 27 transients | 25 s | 0.15 GB |
 | model bench, extracted segment | block runs, 8 mismatch samples of the DC block, 16 transients of one word | tt 3.6, ss 4.3, ff 3.2 minutes, three corners side by side | 0.4 GB |
 | DRC, LVS and extraction of tcam_cell and ml_segment (signoff) | | about 10 s | |
@@ -216,6 +223,16 @@ Run cost, measured on this machine (8 cores):
 | flow (`make flow`) | 1,105 cells | 3.3 minutes on two cores | |
 | planted faults in the CI run (two on model_delay at three corners, one on logic_bench) | | 12.7 minutes | |
 | whole CI run with the model, logic, flow and datasheet (.ci/run on a clean clone, 2026-12-21) | | 66.9 minutes | 19.0 GB in use at the peak |
+
+critical_row spent about a third of its time in the operating point before each transient, because ngspice scans the
+whole matrix for every .ic node in each iteration of it. Its stored trits are held instead by sources that conduct
+only at time 0. Each transient starts from the precharged operating point with the keeper code already applied, so the
+precharge is cut to 0.3 ns and an evaluation to 5.1 ns, with the flags still taken 4.5 ns after eval starts to rise. A
+trim to the default code runs each mismatch search once for both counts. These changes left every figure of the plain
+runs and of the 40 samples at ss and at ff within 0.01% of the earlier deck. Left out, because they saved no
+measurable time, were the simulator's bypass, a 200 ps step (1.4% on the segment-0 delay), pre falling at time 0 (0.9%
+on the stage margin), and both one-bit mismatches in one evaluation on two table rows (1.0% on the segment-0 delay and
+22% more memory).
 
 Each ngspice run uses one thread. The extracted segment adds coupling capacitors between the segment's nets, which
 lengthens the bank run by about a third, so the bank bench's time limit is 90 minutes, about twice the longest run.
