@@ -40,11 +40,6 @@ xbank clk
 * stored contents and settles in the first precharge phase
 .tran 500p 860n uic
 
-* most transistors of the array hold still in any one cycle, so their model evaluation is skipped while their
-* terminals stay within the tolerances; over the first 25 cycles at tt this saved 10 to 13% of the transient and
-* moved the gaps and the stage margin by under 0.1%
-.options bypass=1
-
 .control
 set num_threads=1
 * keep the analog step control; the bridges only switch at clock edges

@@ -7,6 +7,10 @@ outside CI, with ``make crossings``. It runs the cell bench, critical_row (no mi
 benches/crossings.toml, and the segment bench through benches/segment_crossings.toml. Both add the corners of
 benches/crossing_corners.toml to those of their sign-off configuration.
 
+The critical_row and model figures below were taken before the run-time cuts of both benches (doc/run_cost.rst).
+Those cuts moved no plain figure of critical_row by more than 2e-5 relative and no model figure by more than 0.35%
+at tt, ss and ff, and the crossings were not run again on the cut benches.
+
 .. list-table::
    :header-rows: 1
 
@@ -231,3 +235,42 @@ under the 60% bound, and where the model's stage-2 segment discharges at code 4 
 model's window counts a stage-2 discharge anywhere in the 5 ns evaluation, so it reaches higher codes than the
 calibration's, which needs R1's flag before the falling edge. The passive crossings give the figures of ss and ff,
 because the blocks hold no kit resistor or capacitor and the extracted capacitors are fixed values.
+
+Bank output window at fast and cold
+-----------------------------------
+
+The logic's hold is timed at the fast library at -40 C, and the bank's outputs change soonest at fast and cold, so
+``make output-window`` runs the bank bench once at ff, 1.98 V and -40 C, outside CI. The figures are from that run on
+2026-12-21 (extracted segment, the other blocks on the schematic), beside the ff and ss runs of the whole run before
+the cuts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.98 V, -40 C
+     - ff, 1.98 V, 85 C
+     - ss, 1.62 V, -40 C
+     - Constraint
+   * - flags settled after the rising edge (ns)
+     - 2.23
+     - 2.33
+     - 4.43
+     - 4.6
+   * - read data settled after the rising edge (ns)
+     - 0.89
+     - 0.96
+     - 1.93
+     - 2.5
+   * - flags and read data held after the falling edge (ns)
+     - 1.22
+     - 1.28
+     - 2.52
+     - 1.1, and 2.4 at the slow corner
+
+The hold is shortest at fast and cold, 1.22 ns, so flow/constraint.sdc keeps its 1.1 ns, which lies below the smaller
+hold of the two fast runs, and the flow was not run again. Every other row of the bank held at this corner: 512
+flags, 16 words, search time 1.85 ns, droop 104.6 mV, stage margin 0.27 ns, rising gap 0.17 ns and falling gap
+0.37 ns. The calibration trimmed to code 2 (window 0 to 4), one code above the other corners. The run took 82.4
+CPU-minutes, more than at ff and 85 C, and ``signoff sim`` ends with an error because it also judges energy (50.8
+fJ/bit) and output_hold_ss (held at ss alone) at this corner.

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the blocks were designed or first put together, with its cause and the fix that
-is now in the design. Figures are from scratch runs of the block, the critical row or the bank at the corner named,
+Each entry is a failure met while the blocks were designed, put together or signed off, with its cause and the fix
+that is now in the design, where there is one. Figures are from scratch runs of the block, the critical row or the bank at the corner named,
 on the schematic.
 
 Don't-care cells at ff
@@ -186,3 +186,20 @@ Calibration mapped to half adders
 The first flow run mapped the calibration's run search into the platform's half-adder cells, and code missed setup
 by 5 ns at the slow corner (flow bench, 2026-12-21). flow/config.mk clears ADDER_MAP_FILE, and gives ABC the period
 in picoseconds, which the flow would otherwise read as 10 ps from the SDC.
+
+Device bypass in the bank bench
+-------------------------------
+
+The simulator's device bypass saved 7, 6 and 16% of the bank's transient at tt, ss and ff, but moved the rising-edge
+gap at ss from 0.405 to 0.414 ns, 2.2%, where a setting changed for speed may move no bank figure by more than 1%
+(bank runs of the whole run on two cores, 2026-12-21, against the whole run before). Bypass reuses a transistor's last
+evaluation while its terminals move less than the tolerances, which shifts the earliest search line's crossing by a
+few picoseconds. The bank bench runs without it, and its figures are those of the run before.
+
+Whole run over 120 minutes on two cores
+---------------------------------------
+
+The whole run on two cores was stopped at 120 minutes with about 30 CPU-minutes left (2026-12-21). The bank costs 61
+to 62 CPU-minutes a corner against a ceiling of 43, so the first two corners alone take an hour, and critical_row
+still takes about 56 CPU-seconds a sample beside a bank run against 40. No fix is in the design yet. The record, and
+every lever tried, is in doc/run_cost.rst.

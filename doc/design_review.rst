@@ -6,7 +6,8 @@ the plan and worked concrete cases through it. Each finding below was fixed in t
 a bench run or test that shows the fix. The figures in the failing cases are the reviewers' hand estimates for the
 plan, not simulations. A second reading of the plan later added the cases C1 to C3. The staged match line was
 reviewed the same way before it was designed (S1 to S5), and the first bank's netlists and benches were read and run
-on copies (K1 to K5).
+on copies (K1 to K5). The first release with the drawn segment was read and run the same way (L1 to L5), and so was
+the revised plan for the compact layout and the run budget (P1 to P5).
 
 Findings
 --------
@@ -241,3 +242,107 @@ First bank
      - tcam_ctrl raises read_error with a read that returns z = o = 1 in any trit.
      - bank bench (bank_host counts a read with read_error as a read error). The logic bench (row logic_bench) reads
        words with z = o = 1 trits and requires read_error with the trit read as X, and no read_error on clean words.
+
+First release
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The drawn segment is DRC-clean alone but does not tile. Two rows stacked at its 6.13 um pitch break nwell.2a
+       (0.335 um against 1.27 um between the periphery nwell and the next row's keeper nwell), met2.2 (the ml via pad
+       0.085 um from the next row's miss) and metal1 and poly spacing, and mirrored rows fail too. The row pitch
+       behind every wire estimate and the coupling between rows are unproven.
+     - blocks the array, hides a fault
+     - A compact, tileable cell and segment with static rails at both row edges, and a drawn tile of three rows by
+       two segments checked by signoff's DRC and LVS.
+     - Open. The redraw of tcam_cell and ml_segment with its tile is the next layout step, so today only a lone
+       segment is checked and extracted.
+   * - L2
+     - A whole run cost about 270 CPU-minutes, at least 135 minutes on two cores against CI's 120, and at
+       ``signoff run -j 5`` on two cores each bank run got 0.4 of a core and passed its 90-minute limit.
+     - CI fails on a two-core machine
+     - Job count from the cores and the free memory; critical_row's operating points without ``.ic`` and its
+       precharge cut; the model bench's sweeps and fixture step cut; the planted faults on a row held at tt. The
+       bank found no lever that keeps its figures within 1%, so it stays at 61 to 62 CPU-minutes a corner, above
+       the ceiling of 43.
+     - Partly open. Run cost in doc/run_cost.rst and README, before and after, and the whole run on two cores,
+       which the bank keeps over 120 minutes.
+   * - L3
+     - Stage-2 single mismatch at ss, line to flag, takes 2.96, 3.33, 3.81 and 4.67 ns at codes 0 to 3, so a trim
+       one code above the bank's code 1 gives about 4.2 ns against the 4 ns row.
+     - eats the search-time margin
+     - critical_row measures the search time from eval at the search-line drivers to the flag at each mismatch
+       sample's own trimmed code, held by an own row. The faster match line of the compact cell is the fix for its
+       margin.
+     - row search_time_trimmed (40 samples at ss and at ff). Every sample trimmed to code 1, and the worst was
+       3.75 ns at ss and 1.93 ns at ff (critical_row runs of 2026-12-21).
+   * - L4
+     - The logic's hold is timed at the fast and cold library, but the bank's output hold was measured only at ff and
+       85 C, where it held 1.28 ns against 1.1 ns assumed.
+     - hides a hold fault
+     - ``make output-window`` runs the bank at ff, 1.98 V and -40 C outside CI, and flow/constraint.sdc takes the
+       smaller hold of that run and the ff run.
+     - ``make output-window`` (2026-12-21): flags settle by 2.23 ns, read data by 0.89 ns, and both hold 1.22 ns
+       at fast and cold, against 1.28 ns at ff and 85 C, so the constraint's 1.1 ns stands (doc/crossings.rst).
+   * - L5
+     - critical_row counted a flag as right on its side of vdd/2, so a stage-2 flag that never reaches 20% of vdd
+       passed.
+     - hides a weak flag
+     - tcam/critical_row_measure.py counts a flag as right only within 20% of vdd of its rail at the capture time, for
+       the trimmed and the untrimmed counts, while the trim itself reads R0 and R1 at vdd/2 as the logic does.
+     - tests/test_critical_row_measure.py (weak flags at the trimmed and the default code are errors); rows
+       mismatch_trimmed and mismatch_untrimmed.
+
+Revised layout and run budget
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The levers named for the run-time cuts (one thread, saving only the measured nodes, KLU) were already in
+       every deck, so a whole run stayed at 266 to 332 CPU-minutes.
+     - CI fails on two cores
+     - Each run budgeted from its measured cost with a lever found where its time goes; the bank's ceiling at 43
+       CPU-minutes and the banks started first; a bank above the ceiling recorded as a two-core failure.
+     - doc/run_cost.rst (where the time goes, the levers tried, before and after) and the whole run on two cores.
+   * - P2
+     - A two-row tile checks only one of the two kinds of row boundary, and a lone extraction cannot carry a
+       neighbour's coupling (1.1 to 1.65 fF from ml to ml at 0.23 to 0.5 um).
+     - hides a droop fault
+     - Static rails at both row edges, a tile of three rows by two segments, and its extraction read once for the
+       largest coupling across a boundary (at most 0.1 fF).
+     - Open, with L1.
+   * - P3
+     - A 25 um segment does not close with a cell 4.5 to 4.8 um wide and keeper legs that cannot share diffusion.
+     - sends the redraw after a length it cannot reach
+     - Cell at most 4.8 by 4.4 um, keeper legs in pairs sharing their vdd diffusion, segment at most 26 um.
+     - Open, with L1.
+   * - P4
+     - Both circuit faults aimed at model_delay, held at three corners, so they reran the model bench six times, 24
+       to 36 CPU-minutes against 10.
+     - costs CI
+     - Both circuit faults aim at model_delay_tt, the same comparison held at tt alone. code_driver is simulated only
+       by the bank and by the model bench's word, so the model bench is the shorter bench for the code fault too.
+     - keeper_bit2_eight_units caught at 18.6% and code_bits_swapped at 17.1% on model_delay_tt, about 4.4
+       CPU-minutes together (model bench runs of 2026-12-21); the faults of the whole run.
+   * - P5
+     - An nwell shared by the periphery (vdd) and the cells (vddc) would short two supplies that the segment keeps
+       as separate ports.
+     - blocks LVS
+     - The two wells stay 1.27 um apart and are never merged.
+     - ml_segment LVS, which the drawn segment passes today; the compact redraw keeps the rule.

@@ -15,7 +15,8 @@ set latch_close 1.5
 set code_margin 1.7
 
 # bank data window, held by the bank bench's rows flag_valid, read_valid, output_hold and output_hold_ss
-# (flags settle by 4.43 ns at ss, read bits by 1.93 ns at ss, and both hold 1.28 ns at ff and 2.52 ns at ss)
+# (flags settle by 4.43 ns at ss, read bits by 1.93 ns at ss, and both hold 1.28 ns at ff, 1.22 ns at ff and
+# -40 c (make output-window), and 2.52 ns at ss)
 set flag_valid 4.6
 set read_valid 2.5
 set output_hold 1.1

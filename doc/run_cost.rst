@@ -1,0 +1,326 @@
+Run cost
+========
+
+A whole sign-off run is dominated by transistor simulation, and every ngspice run uses one thread. The design
+machines may have only two cores and 24 GB, and CI has 120 minutes. The plan's budget, in CPU time of one run as the
+kernel accounts it, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Count in a whole run
+     - Budget each
+   * - bank bench
+     - 3 corners
+     - at most 43 CPU-minutes, aim 35, 5.6 GB
+   * - critical_row
+     - 80 mismatch samples and 3 plain runs
+     - 40 CPU-seconds
+   * - model bench
+     - 3 corners
+     - 3 CPU-minutes
+   * - planted faults
+     - 4
+     - 10 CPU-minutes together
+   * - segment bench, DRC, LVS, extraction
+     - 3 corners
+     - 3 CPU-minutes together
+   * - logic bench and flow
+     - 1
+     - 8 CPU-minutes
+   * - whole run
+     -
+     - about 214 CPU-minutes
+
+On two cores the bank runs set the wall time. Two corners run side by side and the third beside everything else, so a
+bank of 43 CPU-minutes gives about 43 + (43 + 85) / 2 = 107 minutes plus the build. signoff starts the bank runs
+first (the two-core run below started tt and ss before anything else), and signoff/tcam.toml lists the bank first.
+
+``make test`` gives signoff a job count from the machine: one simulation a core, and no more than the free memory
+(MemAvailable) holds with the three bank runs at 5.6 GB and every other run under 1.5 GB. It gives 2 on a two-core
+machine of 24 GB and 7 on eight cores with 24 GB free. ``make test JOBS=N`` overrides it.
+
+Measuring
+---------
+
+CPU time and peak memory per process come from the kernel's process accounting (``accton``, read with
+``dump-acct``), grouped by the process tree under each signoff run. ngspice's own record (``rusage``) gives the same
+CPU time for a deck run, less the netlist expansion. CPU time on a loaded machine is not the CPU time alone: the runs
+share the memory bandwidth, and a critical_row sample took 60 CPU-seconds alone but 83 to 124 beside seven other
+simulations. The figures below say which they are.
+
+Before the cuts
+---------------
+
+The reference is the whole ``signoff run signoff/tcam.toml -j 5`` of 2026-12-21 on an eight-core machine, with the
+design as it stood, and other simulations beside it for most of its 97 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-minutes
+     - Peak memory
+   * - bank at tt, ss, ff
+     - 62.1, 62.1, 60.7 (184.9 together)
+     - 5.6 GB each
+   * - critical_row, 80 samples and 3 plain runs
+     - 1.4 to 2.1 a run, 144.9 together
+     - 1.0 GB
+   * - model bench at tt, ss, ff
+     - 6.5 to 7.9 a corner, 21.8 together
+     - 0.4 GB
+   * - planted faults (two on model_delay at three corners each, one on logic_bench)
+     - 41.3
+     - 0.4 GB
+   * - flow
+     - 8.6
+     - 1.1 GB
+   * - cell and logic benches
+     - under 0.2
+     -
+   * - ml_segment configuration (DRC, LVS, extraction, segment bench, layout fault)
+     - 2.2
+     - 0.7 GB
+   * - whole run
+     - 405
+     -
+
+The bank alone on an idle machine took 58.5 CPU-minutes in an earlier measurement, so about 5% of the figures above
+is the load.
+
+Bank bench
+----------
+
+ngspice's full record (``rusage all``) of the first 250 ns of the bank at tt (25 of the 85 cycles, same deck, scratch
+runs of 2026-12-21) shows where the time goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - netlist parsing and subcircuit expansion
+     - 100 to 170 s, every run, for the kit's models of 7,580 transistors
+   * - circuit equations
+     - 40,926, about five internal nodes for every transistor of the kit's model
+   * - time points
+     - 2,815, of which 578 (21%) were rejected by the truncation-error test
+   * - Newton iterations
+     - 12,981, 4.6 a time point, none of them at the iteration limit
+   * - device load
+     - 70% of the transient (53 to 60 ms an iteration)
+   * - matrix factor and solve
+     - 18% of the transient
+   * - truncation-error test
+     - 6% of the transient
+
+The time is the device load of 7,580 transistors in every iteration, and the circuit is as large as it is. The deck
+already runs one thread, saves only what the measurement reads and uses KLU. Levers tried, each on the same 250 ns run
+at tt, the first three side by side on the same machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Transient CPU
+     - Effect
+     - Kept
+   * - none (reference)
+     - 1097 s
+     -
+     -
+   * - device bypass (``.options bypass=1``)
+     - 988 s (-10%); 852 s against 984 s in a second pair (-13%)
+     - device load -16 to -19%; over these 25 cycles the gaps and the stage margin moved by under 0.1%
+     - tried on the whole run, below
+   * - iteration limit 30 in place of 10 (``itl4``)
+     - no change
+     - the same iterations, time points and waveforms, because no time point reached the limit
+     - no
+   * - a longer largest step (2 ns in place of 500 ps)
+     - not run
+     - 149 of the 2,236 accepted steps sat at 500 ps, so at most about 5% of the time points could go
+     - no
+
+Device bypass was then run on the whole bank at every corner, in the whole run on two cores below. It cut the
+transient to 3,411, 3,420 and 3,003 s at tt, ss and ff, from 3,668, 3,656 and 3,567 s in the run before the cuts
+(7, 6 and 16%). At tt it took 10,356 time points, 2,135
+of them rejected, and 49,386 Newton iterations. Every figure stayed within 1% of the run before except these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - With bypass
+     - Change
+   * - rising-edge gap (ns)
+     - ss
+     - 0.4047
+     - 0.4137
+     - +2.2%
+   * - SRAM group's energy (pJ)
+     - tt, ss, ff
+     - 0.00026, -0.00005, 0.00064
+     - -0.00063, -0.00147, 0.00087
+     - below 0.002 pJ in magnitude
+
+The largest of the other changes were the flags' settling at ss (+0.67%), the droop at ss (-0.60%), the periphery
+group's energy (-0.38% at ss) and the search time at ss (+0.37%). Flags, words, codes and windows were identical.
+
+The SRAM group's energy is the leakage of idle latches and lies within 0.002 pJ of zero at every corner. The
+rising-edge gap at ss moved by more than 1%, so bypass was taken out again. The bank deck is the deck of the run
+before the cuts, with ngspice's whole record (``rusage all``) added, so its figures are those of that run.
+
+The bank therefore stays at 61 to 62 CPU-minutes a corner, above the plan's ceiling of 43, and keeps a whole run on
+two cores over 120 minutes. This is a two-core failure of the run budget. Its time is the model load of 7,580 of the
+kit's transistors, with their internal nodes, in about 49,000 Newton iterations, and no simulator setting tried here
+cuts those without moving a figure.
+
+critical_row
+------------
+
+With ``rusage all`` at tt, a sample of the earlier deck spent 44.6 CPU-seconds in its 12 transients (about 86 time
+points and 300 Newton iterations each) and about 35 CPU-seconds in the operating points before them. Each operating
+point took 29 to 57 iterations, at 55 to 95 ms an iteration against 9 ms in the transient, because ngspice scans the
+whole matrix for every ``.ic`` node in every iteration of an operating point. The levers, each measured at tt on top of
+those kept before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - CPU-seconds
+     - Effect on the figures
+     - Kept
+   * - device bypass
+     - 88.0 against 83.9
+     - none
+     - no
+   * - ``.ic`` on z and o alone, the latch setting the complements
+     - 74.8 against 93.0
+     - none
+     - replaced by the hold sources below
+   * - precharge cut to 0.3 ns, keeper code applied in the operating point
+     - 68.4 against 74.8
+     - within 1e-5
+     - yes
+   * - largest step 200 ps
+     - 68.8 against 68.4
+     - segment-0 delay +1.4%
+     - no
+   * - stored trits held by sources that conduct only at time 0, in place of ``.ic``
+     - 60.1 against 68.4
+     - none
+     - yes
+   * - pre falling at time 0
+     - 59.4 against 60.9
+     - stage margin +0.9%, more time points
+     - no
+   * - both one-bit mismatches in one evaluation on two table rows
+     - 61.8 against 60.9
+     - segment-0 delay -1.0%, 1.27 GB in place of 1.04 GB
+     - no
+   * - one mismatch search for both counts when the trim chooses the default code
+     - none in these runs, every sample trimmed to code 1
+     - none
+     - yes
+
+The plain figures at tt, ss and ff and every figure of the 40 samples at ss and at ff stayed within 2e-5 of the
+earlier deck. Beside six or seven other simulations a sample took 60 CPU-seconds in place of 112. Alone, a plain run
+at tt takes 46.6 CPU-seconds: 5 in parsing, 5.5 in the operating points and 34.6 in the transients, whose 867
+accepted time points (72 an evaluation, most at the 100 ps step that the delays need) take 3,027 Newton iterations.
+In the two-core run below the samples took 45 to 71 CPU-seconds a run, 56 on average over 72 runs, beside a bank run. critical_row stays above its
+budget of 40 CPU-seconds a sample.
+
+Model bench
+-----------
+
+The model bench spent its time in the DC sweeps and in the fixture. With ``ngbehavior=hsa``, which the sign-off
+start-up file sets, ngspice solves every point of a DC sweep as a new operating point, about 20 Newton iterations a
+point against 3 when a point starts from the one before. The bench therefore sweeps the feedback pfet on a grid of
+0.05 vdd in kp and ml, at miss levels of 0 to 0.5 vdd in steps of 0.1 vdd and at vdd (a discharge ends when miss
+reaches vdd/2), and carries the table onto the model's grid of 0.02 vdd by bilinear interpolation. Each mismatch
+sample sweeps only what its margins use, the match current at full g and the keeper at code 0 and at the trimmed
+code. The fixture's 16 transients run with a 25 ps step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, CPU seconds at tt
+     - Before the cuts
+     - After
+   * - match deck, 14 DC sweeps
+     - 10.3
+     - 11.9
+   * - keeper deck, leg groups and feedback pfet
+     - 150.9
+     - 29.4
+   * - six block transients (ramp, segment 0, T, stage 2, droop, ripple)
+     - 12.0
+     - 13.1
+   * - fixture, 16 transients of one word
+     - 115.3
+     - 69.3
+   * - 8 mismatch samples
+     - 79.8
+     - 25.2
+   * - fits and model in Python
+     - 12.4
+     - 10.1
+
+The parts are the CPU time of each ngspice run and of the bench's own process, in one run at tt on 2026-12-21,
+beside other simulations. The whole ``signoff sim`` took 5.8, 7.6 and 5.7 CPU-minutes at tt, ss and ff before the
+cuts and 2.4, 2.4 and 1.8 after.
+Against the bench before the cuts (a 0.02 vdd grid at nine miss levels, the whole match deck for every sample and a
+10 ps step), the model's delays moved by at most 0.13%, the transistors' by at most 0.35%, the delay error by at most
+0.14 points and every other figure by at most 0.02%. Leaving out the miss levels 0.1 and 0.3 vdd moved the ff delays
+at code 3 by 2.1%, and a grid of 0.1 vdd moved them by 0.5%, so neither was kept.
+
+Planted faults
+--------------
+
+A fault reruns its row at every corner of the row. Both circuit faults therefore aim at model_delay_tt, the model's
+delay error held at tt alone, and the logic fault at logic_bench. Before, each circuit fault reran the model bench at
+three corners. keeper_bit2_eight_units cost 2.1 CPU-minutes with the layout rebuilt and code_bits_swapped 2.3, each
+at tt alone (2026-12-21).
+
+Whole run on two cores
+----------------------
+
+``taskset -c 0,1 bash .ci/run`` ran on a clean clone of 9b57e0d with an empty HOME on 2026-12-21, with
+``make test`` choosing two simulations at once. It was stopped at 120 minutes, as CI would stop it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+     - CPU-minutes
+   * - install, build, generated netlists, unit tests
+     - 0.3 minutes
+     -
+   * - ml_segment configuration (SIGNOFF PASS)
+     - 1.3 minutes
+     - 1.9
+   * - bank at tt and ss, side by side, with device bypass
+     - 58 minutes
+     - 57.5 and 57.3
+   * - bank at ff with device bypass, beside critical_row
+     - 51 minutes
+     - 51.3
+   * - critical_row, 72 of 83 runs, beside the bank and then two at a time
+     - until the stop
+     - 67.2 (45 to 71 a run)
+   * - left at the stop: 11 critical_row runs, cell, model, logic and flow benches, planted faults, datasheet
+     -
+     - about 30
+
+The machine's memory in use peaked at 17.0 GB, of which 5.6 GB was the bank run at fast and cold on other cores
+until 19:55, so the run's own peak was its two bank runs, about 11.2 GB. Device bypass was taken out after this run
+(Bank bench, above), which adds 5, 5 and 9 CPU-minutes to the three bank corners. A whole run on two cores then comes
+to about 2 + 62 + (62 + 99) / 2, about 145 minutes, where 99 CPU-minutes is everything but the banks. At the bank's
+ceiling of 43 CPU-minutes the same sum is about 116 minutes, so the bank alone keeps the run over CI's 120.

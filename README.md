@@ -167,7 +167,7 @@ and one-bit discharges of segment 0, of T with the stage timer and of a stage-2 
 cells, T, stage_timer, word_sense, sl_driver and code_driver) at code 0 and at every code whose keeper carries at
 most 60% of the match current, which are codes 0 and 1 at tt and ff and codes 0 to 2 at ss. The figures below are
 from `signoff sim signoff/tcam.toml model` at each corner on 2026-12-21, with the sweeps and the fixture step given
-under Run cost.
+in doc/run_cost.rst.
 Model figures come from the model, transistor figures from the word with the extracted segment.
 
 | Model figure | tt | ss | ff |
@@ -211,67 +211,43 @@ Search energy per search at tt, by supply group of the bank bench (bank, tt, ext
 pre's track in the drawn segment (6.62 fF a segment, 0.2 fF/um) and the search lines (1.07 fF a row) are heavier than
 their estimates (0.15 fF/um and 0.78 fF a row), which accounts for most of the rise.
 
-Run cost, measured on this machine (8 cores):
+## Run cost
 
-| Run | Size | Time | Memory |
-|---|---|---|---|
-| bank, 85 cycles, on the schematic before the segment was drawn | 7,580 MOSFETs | tt 34.9, ss 36.9, ff 34.5 minutes of transient, three to six other simulations running | 5.6 GB each |
-| bank, 85 cycles, extracted segment | 7,580 MOSFETs, 36,900 extracted capacitors in 73 segments | tt 46.7, ss 47.5, ff 46.6 minutes of transient, three to six other simulations running | 5.6 GB each |
-| critical_row, one sample, extracted segment, before the cut below | 1,405 MOSFETs, 12 evaluations | 60 s alone, 2 to 3 minutes with seven other simulations running; 112 CPU-s for sample 1 at ss beside six other simulations (2026-12-21) | 1.0 GB |
-| critical_row, one sample, extracted segment | 1,405 MOSFETs, 12 evaluations of 5.1 ns | 60 CPU-s for sample 1 at ss, run right after the line above; on average 61 CPU-s at ss and 58 at ff over the 40 samples and the plain run, beside six to seven other simulations | 1.0 GB |
-| segment bench, extracted segment | 78 MOSFETs and the drivers, 27 transients | 25 s | 0.15 GB |
-| model bench, extracted segment | block runs, 8 mismatch samples of the DC block, 16 transients of one word | tt 2.4, ss 2.4, ff 1.8 CPU minutes, one corner at a time | 0.4 GB |
-| DRC, LVS and extraction of tcam_cell and ml_segment (signoff) | | about 10 s | |
-| bank, 85 cycles, extracted segment, in the CI run | 7,580 MOSFETs | tt 45.6, ss 46.6, ff 45.8 minutes of transient | 5.6 GB each |
-| whole CI run on the schematic, before the segment was drawn (.ci/run on a clean clone, `signoff run -j 5`) | | 60.5 minutes | 18.9 GB in use at the peak |
-| whole CI run on the extracted segment (.ci/run on a clean clone, 2026-12-21) | | 49.2 minutes | 19.0 GB in use at the peak |
-| model bench in the CI run, before its sweeps were cut | | ff 4.8, tt 5.4, ss 5.9 minutes | |
-| logic bench and reset test | 2,009 checks, 3,894 samples | under 1 s | |
-| flow (`make flow`) | 1,105 cells | 3.3 minutes on two cores | |
-| planted faults in the CI run (two on model_delay at three corners, one on logic_bench) | | 12.7 minutes | |
-| planted circuit faults, each rerunning model_delay_tt at tt (2026-12-21) | | keeper_bit2_eight_units 2.1, code_bits_swapped 2.3 CPU minutes | 0.4 GB |
-| whole CI run with the model, logic, flow and datasheet (.ci/run on a clean clone, 2026-12-21) | | 66.9 minutes | 19.0 GB in use at the peak |
+A whole sign-off run must finish within CI's 120 minutes on a design machine of two cores and 24 GB, and aims at 100.
+Every ngspice run uses one thread, and `make test` gives signoff one simulation a core, no more than the free memory
+holds with the three bank runs at 5.6 GB and every other run under 1.5 GB (`make test JOBS=N` overrides it). signoff
+starts the bank runs first, and on two cores the banks set the wall time: two corners side by side, then the third
+beside everything else. The plan's budget is about 214 CPU-minutes a whole run, with the bank at most 43 CPU-minutes
+a corner (aim 35).
 
-critical_row spent about a third of its time in the operating point before each transient, because ngspice scans the
-whole matrix for every .ic node in each iteration of it. Its stored trits are held instead by sources that conduct
-only at time 0. Each transient starts from the precharged operating point with the keeper code already applied, so the
-precharge is cut to 0.3 ns and an evaluation to 5.1 ns, with the flags still taken 4.5 ns after eval starts to rise. A
-trim to the default code runs each mismatch search once for both counts. These changes left every figure of the plain
-runs and of the 40 samples at ss and at ff within 0.01% of the earlier deck. Left out, because they saved no
-measurable time, were the simulator's bypass, a 200 ps step (1.4% on the segment-0 delay), pre falling at time 0 (0.9%
-on the stage margin), and both one-bit mismatches in one evaluation on two table rows (1.0% on the segment-0 delay and
-22% more memory).
+CPU time is user and system time per process from the kernel's process accounting, peak memory the largest process.
+Before is the whole `signoff run signoff/tcam.toml -j 5` of 2026-12-21 on eight cores, before the cuts, with other
+simulations beside it. After is each bench's own runs of 2026-12-21, as the table says, and the whole run on
+two cores below. Where the time goes and every lever tried, with its
+figures, are in [doc/run_cost.rst](doc/run_cost.rst).
 
-Each ngspice run uses one thread. The extracted segment adds coupling capacitors between the segment's nets, which
-lengthens the bank run by about a third, so the bank bench's time limit is 90 minutes, about twice the longest run.
-Three bank runs and three critical-row runs would come to about 20.6 GB, over the 20 GB allowed for, so CI runs
-signoff with five simulations at once. The whole CI run takes 67 minutes, over the 30-minute aim: the three bank runs
-side by side with the 80 critical-row samples beside them take about 50 minutes, and the model, logic and flow benches
-and then the planted faults follow them.
+| Run | Count in a whole run | Budget each | Before, CPU-minutes | After, CPU-minutes | Peak memory |
+|---|---|---|---|---|---|
+| bank bench, 7,580 MOSFETs, 85 cycles | 3 corners | 43, aim 35 | 62.1, 62.1, 60.7 at tt, ss, ff | unchanged, no lever kept its figures within 1% | 5.6 GB |
+| critical_row, 1,405 MOSFETs, 12 evaluations | 80 samples, 3 plain runs | 0.67 (40 s) | 1.4 to 2.1 a run, 144.9 together | 0.78 alone (plain run at tt); 0.75 to 1.18 a sample, 0.93 on average, beside a bank run on two cores | 1.0 GB |
+| model bench | 3 corners | 3 | 6.5 to 7.9 a corner, 21.8 together | 2.4, 2.4, 1.8 at tt, ss, ff, one simulation at a time beside others | 0.4 GB |
+| planted faults in signoff/tcam.toml | 3 | 10 together | 41.3 | 4.4 together, each planted alone at tt | 0.4 GB |
+| flow | 1 | 8 with the logic bench | 8.6 | not run again, the flow is unchanged | 1.1 GB |
+| ml_segment configuration: DRC, LVS, extraction, segment bench, layout fault | 1 | 3 | 2.2 | 1.9 on two cores | 0.7 GB |
+| cell and logic benches | 3 and 1 | | under 0.2 | under 0.2 | |
+| whole run | | about 214 | 405 | 236 when the two-core run was stopped at 120 minutes, about 30 short of its end | 19 GB in use at -j 5 |
 
-The model bench spends its time in the DC sweeps and in the fixture. With ngbehavior=hsa, which the sign-off start-up
-file sets, ngspice solves every point of a DC sweep as a new operating point, about 20 Newton iterations a point
-against 3 when a point starts from the one before. The bench therefore sweeps the feedback pfet on a grid of 0.05 vdd
-in kp and ml, at miss levels of 0 to 0.5 vdd in steps of 0.1 vdd and at vdd (a discharge ends when miss reaches
-vdd/2), and carries the table onto the model's grid of 0.02 vdd by bilinear interpolation. Each mismatch sample
-sweeps only what its margins use, the match current at full g and the keeper at code 0 and at the trimmed code. The
-fixture's 16 transients run with a 25 ps step. Against the bench before these cuts (a 0.02 vdd grid at nine miss
-levels, the whole match deck for every sample and a 10 ps step), the model's delays moved by at most 0.13%, the
-transistors' by at most 0.35%, the delay error by at most 0.14 points and every other figure by at most 0.02%
-(`signoff sim` at each corner, 2026-12-21).
-
-| Model bench part, CPU seconds at tt | Before the cuts | After |
-|---|---|---|
-| match deck, 14 DC sweeps | 10.3 | 11.9 |
-| keeper deck, leg groups and feedback pfet | 150.9 | 29.4 |
-| six block transients (ramp, segment 0, T, stage 2, droop, ripple) | 12.0 | 13.1 |
-| fixture, 16 transients of one word | 115.3 | 69.3 |
-| 8 mismatch samples | 79.8 | 25.2 |
-| fits and model in Python | 12.4 | 10.1 |
-
-The parts are the CPU time of each ngspice run, and of the bench's own process for the fits, in one run of the
-bench at tt on 2026-12-21 with the sign-off environment. The whole `signoff sim` took 5.8, 7.6 and 5.7 CPU minutes
-at tt, ss and ff before the cuts and 2.4, 2.4 and 1.8 after.
+The whole run on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 9b57e0d with an empty HOME,
+2026-12-21) did not finish within 120 minutes and was stopped there. It had built everything, passed the unit tests,
+signed off ml_segment (SIGNOFF PASS, 1.3 minutes), run the bank at tt and ss side by side from the start (58
+minutes), then the bank at ff beside critical_row, and 72 of the 83 critical_row runs. Left were 11 critical_row
+runs, the cell, model, logic and flow benches, the planted faults and the datasheet, about 30 CPU-minutes. The peak
+in use on the machine was 17.0 GB, of which 5.6 GB was a bank run at fast and cold beside it on the other cores
+until 19:55. That run's bank deck still had the simulator's device bypass, which was then taken out because it moved
+the rising-edge gap at ss by 2.2%. Without it the bank takes 61 to 62 CPU-minutes a corner, and a whole run on two
+cores comes to about 62 + (62 + 99) / 2 + 2, about 145 minutes. The bank alone keeps the run over 120 minutes: at
+its ceiling of 43 CPU-minutes the same sum gives about 116. This is a two-core failure of the run budget, with the
+bank's figure and the levers tried in doc/run_cost.rst. Whole runs on eight cores at `-j 5` took 65 to 67 minutes.
 
 ## Set-up
 
@@ -286,7 +262,7 @@ make then ends with Error 1 after the figures. `make test` builds the logic for 
 checks the generated netlists, runs the unit tests, runs `signoff run` on signoff/ml_segment.toml (DRC, LVS and
 extraction of the drawn segment, the segment bench and the planted layout fault) and on signoff/tcam.toml (the bank,
 critical_row, cell, model, logic and flow benches and the planted circuit and logic faults), and prints
-signoff/pending.
+signoff/pending. Both signoff runs take their job count from the machine, as Run cost says.
 
 | Target | What it runs |
 |---|---|
@@ -302,6 +278,7 @@ signoff/pending.
 | `make cell CORNER=C` | the cell's standby leakage |
 | `make model CORNER=C` | the model bench: block runs, the model fitted to them, and the model against one word on transistors |
 | `make crossings` | the cell, critical_row, segment and model benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
+| `make output-window` | the bank bench at ff, 1.98 V and -40 C, where the outputs change soonest, for the logic's hold constraint (outside CI) |
 | `make logic` | the logic bench and the reset test of tcam_ctrl in Icarus, into build/logic/ |
 | `make flow` | the stock OpenROAD flow on tcam_ctrl for sky130hd, into build/flow/, timed at the slow and fast corners |
 | `make unit` | the unit tests of the measurement, the case table, the netlist writer, the logic bench's runner and the flow's report reader |
@@ -431,7 +408,9 @@ The bank's data window comes from the bank bench, which prints it at every corne
 flag_valid, read_valid, output_hold and output_hold_ss of signoff/tcam.toml. On the extracted segment the flags settle
 by 4.43 ns after the rising edge at ss and the read bits by 1.93 ns, and both hold 1.28 ns after the falling edge at ff
 and 2.52 ns at ss, until the precharge that follows (bank bench on the extracted segment, the CI run of 2026-12-21,
-the same as the bank runs of that day before). The 0.33 ns from the clock to pre falling is from the same ss run. code reaches code_driver without a latch, whose legs take 2 ns to
+the same as the bank runs of that day before). The outputs change soonest at fast and cold, where the logic's hold is
+timed, and `make output-window` measured a hold of 1.22 ns there (ff, 1.98 V, -40 C, 2026-12-21), so the constraint's
+1.1 ns lies below the hold of both fast runs. The 0.33 ns from the clock to pre falling is from the same ss run. code reaches code_driver without a latch, whose legs take 2 ns to
 settle at ss before pre falls, at least 0.33 ns after the rising edge. tcam_ctrl takes match, rd_z and rd_o straight
 into flops and decodes them after, because no logic fits between the port and the capture within that window.
 
