@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed, put together or signed off, with its cause and the fix
-that is now in the design, where there is one. Figures are from scratch runs of the block, the critical row or the bank at the corner named,
-on the schematic.
+that is now in the design, where there is one. Figures are from scratch runs of the block, the critical row or the
+bank at the corner named, on the schematic.
 
 Don't-care cells at ff
 ----------------------
