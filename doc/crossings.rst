@@ -116,7 +116,7 @@ The window is widest at sf, where the slow nfet match device meets the fast pfet
 at the low-supply corners. The default code 2 lies inside every window, at its upper edge at ss, fs and
 ff_low_supply. The two passive crossings give the same figures as ss and ff, because these benches hold no kit
 resistor or capacitor, and the extracted capacitors are fixed values that the corner's capacitor setting does not
-scale. The bank bench, which runs for about 45 minutes a corner, is not run at the crossings.
+scale. The bank bench, which takes about 62 CPU-minutes a corner, is not run at the crossings.
 
 Segment
 -------

@@ -71,9 +71,9 @@ Findings
    * - R7
      - Three bank runs and five critical_row runs together passed the machine's 23 GB.
      - puts CI at risk
-     - One feedback pfet per segment, critical_row from .ic with the other 15 rows as one m-multiplied device per
-       line, and at most five simulations at once in CI (``signoff run -j 5``, since the staged bank's three runs
-       and three critical_row runs would come to about 20.6 GB).
+     - One feedback pfet per segment, critical_row's rows from their stored trits with the other 15 rows as one
+       m-multiplied device per line, and a job count that ``make test`` takes from the free memory, counting the
+       three bank runs at 5.6 GB and every other run under 1.5 GB.
      - README records the peak memory of a whole CI run.
    * - R8
      - Search energy had no budget, and a bottom-up count reached 39.5 fJ/bit.
