@@ -233,8 +233,40 @@ The plain figures at tt, ss and ff and every figure of the 40 samples at ss and 
 earlier deck. Beside six or seven other simulations a sample took 60 CPU-seconds in place of 112. Alone, a plain run
 at tt takes 46.6 CPU-seconds: 5 in parsing, 5.5 in the operating points and 34.6 in the transients, whose 867
 accepted time points (72 an evaluation, most at the 100 ps step that the delays need) take 3,027 Newton iterations.
-In the two-core run below the samples took 45 to 71 CPU-seconds a run, 56 on average over 72 runs, beside a bank run. critical_row stays above its
-budget of 40 CPU-seconds a sample.
+In the two-core run below the samples took 45 to 71 CPU-seconds a run, 56 on average over 72 runs, beside a bank run.
+
+A later profile of the final deck (plain run at tt, ``rusage`` after every analysis, 2026-12-21) gave 5.0 s of
+subcircuit expansion and 2.1 s of parsing, then 3.0 to 4.2 s for each of the 12 evaluations, of which 0.4 to 0.5 s
+is the operating point. An evaluation takes 72 time points and about 270 Newton iterations at 11 ms an iteration,
+8 us a transistor. The expansion is short only because the start-up file sets ``ngbehavior=hsa``, which drops the
+unused model bins of each instance: without it the same deck spent 45 s in expansion. Three more levers were run on
+the final deck, each at tt, ss and ff beside the others on an eight-core machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - CPU-seconds at tt
+     - Effect on the figures
+     - Kept
+   * - largest step 200 ps in place of 100 ps
+     - 53.9 against 61.2
+     - segment-0 delay -6.0% at tt and -7.5% at ff, stage-2 delay +3.6% at tt
+     - no
+   * - largest step 400 ps
+     - 50.4 against 61.2
+     - search time at the trimmed code +5.4% at ss, segment-0 delay -9.5% at ss
+     - no
+   * - stored trits held by switches that open after time 0, in place of the behavioural sources
+     - 59.9 against 61.2, within the spread of the machine
+     - none
+     - no
+
+At the 100 ps step the delays have converged: at ss a 50 ps step moved every delay by at most 0.16% (segment-0 1.1807
+against 1.1803 ns, stage-2 3.3432 against 3.3379 ns, search time at the trimmed code 3.5703 against 3.5648 ns). The
+transient time is therefore the model load of 1,405 transistors at the step that the delays need, and the two levers
+left, fewer evaluations on more table rows and several codes in one transient, change the search-line load or the
+state that each evaluation starts from. critical_row stays above its budget of 40 CPU-seconds a sample.
 
 Model bench
 -----------
