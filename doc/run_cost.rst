@@ -262,8 +262,9 @@ the final deck, each at tt, ss and ff beside the others on an eight-core machine
      - none
      - no
 
-At the 100 ps step the delays have converged: at ss a 50 ps step moved every delay by at most 0.16% (segment-0 1.1807
-against 1.1803 ns, stage-2 3.3432 against 3.3379 ns, search time at the trimmed code 3.5703 against 3.5648 ns). The
+At the 100 ps step the delays have converged: at ss a 50 ps step moved every delay by at most 0.16% and a 25 ps step
+by at most 0.35% (segment-0 1.1807 and 1.1844 against 1.1803 ns, stage-2 3.3432 and 3.3438 against 3.3379 ns, search
+time at the trimmed code 3.5703 and 3.5691 against 3.5648 ns). The
 transient time is therefore the model load of 1,405 transistors at the step that the delays need, and the two levers
 left, fewer evaluations on more table rows and several codes in one transient, change the search-line load or the
 state that each evaluation starts from. critical_row stays above its budget of 40 CPU-seconds a sample.
