@@ -248,6 +248,8 @@ the rising-edge gap at ss by 2.2%. Without it the bank takes 61 to 62 CPU-minute
 cores comes to about 62 + (62 + 99) / 2 + 2, about 145 minutes. The bank alone keeps the run over 120 minutes: at
 its ceiling of 43 CPU-minutes the same sum gives about 116. This is a two-core failure of the run budget, with the
 bank's figure and the levers tried in doc/run_cost.rst. Whole runs on eight cores at `-j 5` took 65 to 67 minutes.
+The whole CI run of 46fa156 on eight cores, with seven simulations at once from the job count, took 70 minutes and
+peaked at 21.0 GB in use (2026-12-22).
 
 ## Set-up
 
