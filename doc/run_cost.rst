@@ -175,6 +175,75 @@ The SRAM group's energy is the leakage of idle latches and lies within 0.002 pJ 
 rising-edge gap at ss moved by more than 1%, so bypass was taken out again. The bank deck is the deck of the run
 before the cuts, with ngspice's whole record (``rusage all``) added, so its figures are those of that run.
 
+Two more settings were tried later on the same 250 ns run at tt, side by side with a new reference (2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Transient CPU
+     - Time points, of them rejected
+     - Kept
+   * - none (reference)
+     - 1155 s
+     - 2,815, 578
+     -
+   * - truncation-error tolerance 14 in place of 7 (``set xtrtol=14``)
+     - 914 s (-21%)
+     - 2,045, 298
+     - tried on the whole run, below
+   * - Gear integration (``.options method=gear``)
+     - stopped at 1455 CPU-seconds, beyond the reference's whole run
+     -
+     - no
+
+The tolerance of 14 was then run on the whole bank at tt, ss and ff, three runs side by side on an otherwise idle
+machine. It took 52.0, 51.7 and 52.9 CPU-minutes (transient 3,065, 3,047 and 3,115 s, from 3,681, 3,820 and 3,642 s
+in the CI run of 46fa156), still above the ceiling of 43. Flags, words, codes and windows were identical, but many
+figures moved by more than 1% against that CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - search time
+     - +2.1%
+     - +3.3%
+     - +3.0%
+   * - droop
+     - -15.3%
+     - -0.1%
+     - -9.4%
+   * - stage margin
+     - +0.1%
+     - -8.3%
+     - +5.6%
+   * - flags settled
+     - +1.9%
+     - +3.4%
+     - +2.2%
+   * - output hold
+     - +1.3%
+     - +4.4%
+     - +1.1%
+   * - rising-edge gap
+     - -1.6%
+     - -3.3%
+     - +0.2%
+   * - falling-edge gap
+     - +2.2%
+     - -0.1%
+     - -3.7%
+   * - energy
+     - +0.6%
+     - 0.0%
+     - +1.0%
+
+So the tolerance stays at 7.
+
 The bank therefore stays at 61 to 62 CPU-minutes a corner, above the plan's ceiling of 43, and keeps a whole run on
 two cores over 120 minutes. This is a two-core failure of the run budget. Its time is the model load of 7,580 of the
 kit's transistors, with their internal nodes, in about 49,000 Newton iterations, and no simulator setting tried here
