@@ -199,7 +199,10 @@ few picoseconds. The bank bench runs without it, and its figures are those of th
 Whole run over 120 minutes on two cores
 ---------------------------------------
 
-The whole run on two cores was stopped at 120 minutes with about 30 CPU-minutes left (2026-12-21). The bank costs 61
-to 62 CPU-minutes a corner against a ceiling of 43, so the first two corners alone take an hour, and critical_row
-still takes about 56 CPU-seconds a sample beside a bank run against 40. No fix is in the design yet. The record, and
-every lever tried, is in doc/run_cost.rst.
+The whole run on two cores was stopped at 120 minutes with about 30 CPU-minutes left (2026-12-21, earlier machine).
+The bank costs 61 to 62 CPU-minutes a corner there against a ceiling of 43, so the first two corners alone take an
+hour, and critical_row still takes about 56 CPU-seconds a sample beside a bank run against 40. The same run on two
+cores of a faster machine (AMD EPYC at 2.45 GHz, 2026-12-22) exited 0 in 77 minutes, with the bank at 32 to 35
+CPU-minutes a corner and the same figures. The cause is the CPU time of the kit's transistor models on the machine;
+no design or simulator change fixes it on the earlier machine. The record, and every lever tried, is in
+doc/run_cost.rst.

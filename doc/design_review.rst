@@ -273,8 +273,10 @@ First release
        precharge cut; the model bench's sweeps and fixture step cut; the planted faults on a row held at tt. The
        bank found no lever that keeps its figures within 1%, so it stays at 61 to 62 CPU-minutes a corner, above
        the ceiling of 43.
-     - Partly open. Run cost in doc/run_cost.rst and README, before and after, and the whole run on two cores,
-       which the bank keeps over 120 minutes.
+     - Run cost in doc/run_cost.rst and README, before and after. The whole CI run on two cores exited 0 in 77
+       minutes on an AMD EPYC at 2.45 GHz (2026-12-22), with the bank at 32 to 35 CPU-minutes a corner; on the
+       earlier machine, where the bank takes 61 to 62, it was stopped at 120 minutes. Open for machines as slow as
+       that.
    * - L3
      - Stage-2 single mismatch at ss, line to flag, takes 2.96, 3.33, 3.81 and 4.67 ns at codes 0 to 3, so a trim
        one code above the bank's code 1 gives about 4.2 ns against the 4 ns row.

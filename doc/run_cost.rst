@@ -244,8 +244,9 @@ figures moved by more than 1% against that CI run:
 
 So the tolerance stays at 7.
 
-The bank therefore stays at 61 to 62 CPU-minutes a corner, above the plan's ceiling of 43, and keeps a whole run on
-two cores over 120 minutes. This is a two-core failure of the run budget. Its time is the model load of 7,580 of the
+The bank therefore stays at 61 to 62 CPU-minutes a corner on the earlier machine, above the plan's ceiling of 43,
+and keeps a whole run on two cores there over 120 minutes. This is a two-core failure of the run budget on that
+machine; on the later machine the same deck takes 32 to 35 CPU-minutes (Whole runs on the later machine, below). Its time is the model load of 7,580 of the
 kit's transistors, with their internal nodes, in about 49,000 Newton iterations, and no simulator setting tried here
 cuts those without moving a figure.
 
@@ -336,7 +337,8 @@ by at most 0.35% (segment-0 1.1807 and 1.1844 against 1.1803 ns, stage-2 3.3432 
 time at the trimmed code 3.5703 and 3.5691 against 3.5648 ns). The
 transient time is therefore the model load of 1,405 transistors at the step that the delays need, and the two levers
 left, fewer evaluations on more table rows and several codes in one transient, change the search-line load or the
-state that each evaluation starts from. critical_row stays above its budget of 40 CPU-seconds a sample.
+state that each evaluation starts from. critical_row stays above its budget of 40 CPU-seconds a sample on the
+earlier machine; on the later machine its runs took 22.0 to 40.5 CPU-seconds (below).
 
 Model bench
 -----------
@@ -390,9 +392,10 @@ delay error held at tt alone, and the logic fault at logic_bench. Before, each c
 three corners. keeper_bit2_eight_units cost 2.1 CPU-minutes with the layout rebuilt and code_bits_swapped 2.3, each
 at tt alone (2026-12-21).
 
-Whole run on two cores
-----------------------
+Whole run on two cores, earlier machine
+---------------------------------------
 
+Every run above was made on the earlier machine, an eight-core machine used until 03:40 UTC on 2026-12-22.
 ``taskset -c 0,1 bash .ci/run`` ran on a clean clone of 9b57e0d with an empty HOME on 2026-12-21, with
 ``make test`` choosing two simulations at once. It was stopped at 120 minutes, as CI would stop it.
 
@@ -426,3 +429,75 @@ until 19:55, so the run's own peak was its two bank runs, about 11.2 GB. Device 
 (Bank bench, above), which adds 5, 5 and 9 CPU-minutes to the three bank corners. A whole run on two cores then comes
 to about 2 + 62 + (62 + 99) / 2, about 145 minutes, where 99 CPU-minutes is everything but the banks. At the bank's
 ceiling of 43 CPU-minutes the same sum is about 116 minutes, so the bank alone keeps the run over CI's 120.
+
+Whole runs on the later machine
+-------------------------------
+
+The later machine is an eight-core AMD EPYC at 2.45 GHz, used from 03:40 UTC on 2026-12-22. Two whole CI runs were
+made on it, each on a clean clone of 874906b with an empty HOME and nothing else running: first on all eight cores
+(``make test`` chose seven simulations at once), then on two (``taskset -c 0,1 bash .ci/run``, two at once). The
+bench figures of both are equal to those of the CI run of 46fa156 on the earlier machine: the datasheet generated
+from each differs from the committed one only in the dates of its runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Eight cores
+     - Two cores
+   * - wall time of ``.ci/run``
+     - 42 minutes
+     - 77 minutes
+   * - CPU time of ``.ci/run`` (user and system)
+     - 186.4 minutes
+     - 152.5 minutes
+   * - peak memory in use on the machine
+     - 21.0 GB
+     - 11.5 GB
+   * - exit status, verdicts
+     - 0; ml_segment SIGNOFF PASS; tcam SIGNOFF OPEN, energy pending; faults 3 of 3
+     - the same
+
+CPU time by bench in the two-core run, from the kernel's process accounting, grouped by the process tree under the
+signoff run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-minutes
+     - Budget each
+   * - bank at tt, ss, ff
+     - 31.8, 32.6, 35.1
+     - 43, aim 35
+   * - critical_row, 83 runs
+     - 22.0 to 40.5 CPU-seconds a run, 30.8 on average, 42.6 together; only ff sample 16 above 40
+     - 40 CPU-seconds
+   * - model bench at tt, ss, ff
+     - 0.93, 0.97, 0.86
+     - 3
+   * - planted faults (two model benches at tt, the layout rebuilt, the logic bench)
+     - 2.0 together
+     - 10 together
+   * - flow
+     - 3.8
+     - 8 with the logic bench
+   * - build, unit tests and the ml_segment configuration
+     - under 0.6
+     - 3
+   * - whole run
+     - 152.5
+     - about 214
+
+The bank ran the same deck to the same solution on both machines: at tt 10,359 time points (2,146 rejected) and
+49,400 Newton iterations in both runs on the later machine. Its transient at tt took 1,874 s on two cores, of which
+1,356 s was device load (27 ms an iteration, against 53 to 60 ms on the earlier machine in the 250 ns profile) and
+273 s matrix factoring; the expansion and parsing took 44 s. In the eight-core run, beside six other simulations,
+the transient at tt, ss and ff took 2,299, 2,361 and 2,333 s.
+
+So on the later machine the bank meets its ceiling of 43 CPU-minutes at every corner and its aim of 35 at tt and ss,
+and the whole run on two cores ends in 77 minutes, inside CI's 120 and the plan's aim of 100. On the earlier machine
+the bank took 1.7 to 1.9 times the CPU time, and the run on two cores would take about 145 minutes. The CPU time
+of a run is the machine's as much as the circuit's, so the two-core figure holds for design machines as fast as the
+later one; a machine as slow as the earlier one needs the bank cut by about a third, for which no simulator setting
+was found that keeps the figures within 1% (Bank bench, above).

@@ -221,35 +221,52 @@ beside everything else. The plan's budget is about 214 CPU-minutes a whole run, 
 a corner (aim 35).
 
 CPU time is user and system time per process from the kernel's process accounting, peak memory the largest process.
-Before is the whole `signoff run signoff/tcam.toml -j 5` of 2026-12-21 on eight cores, before the cuts, with other
-simulations beside it. After is each bench's own runs of 2026-12-21, as the table says, and the whole run on
-two cores below. Where the time goes and every lever tried, with its
-figures, are in [doc/run_cost.rst](doc/run_cost.rst).
+The same deck costs different CPU time on different machines. Two eight-core machines are named here: the earlier
+one, on which every run up to 03:40 UTC on 2026-12-22 was made, and the later one, an AMD EPYC at 2.45 GHz. The bank
+at tt took 61 to 62 CPU-minutes on the earlier machine and 32 on the later one, with the same time points and the
+same figures. Before is the whole `signoff run signoff/tcam.toml -j 5` of 2026-12-21 on the earlier machine, before
+the cuts, with other simulations beside it. After is each bench's own runs of 2026-12-21 on the earlier machine, as
+the table says. Two cores is the whole CI run on two cores of 2026-12-22 on the later machine, below.
+Where the time goes and every lever tried, with its figures, are in [doc/run_cost.rst](doc/run_cost.rst).
 
-| Run | Count in a whole run | Budget each | Before, CPU-minutes | After, CPU-minutes | Peak memory |
-|---|---|---|---|---|---|
-| bank bench, 7,580 MOSFETs, 85 cycles | 3 corners | 43, aim 35 | 62.1, 62.1, 60.7 at tt, ss, ff | unchanged, no lever kept its figures within 1% | 5.6 GB |
-| critical_row, 1,405 MOSFETs, 12 evaluations | 80 samples, 3 plain runs | 0.67 (40 s) | 1.4 to 2.1 a run, 144.9 together | 0.78 alone (plain run at tt); 0.75 to 1.18 a sample, 0.93 on average, beside a bank run on two cores | 1.0 GB |
-| model bench | 3 corners | 3 | 6.5 to 7.9 a corner, 21.8 together | 2.4, 2.4, 1.8 at tt, ss, ff, one simulation at a time beside others | 0.4 GB |
-| planted faults in signoff/tcam.toml | 3 | 10 together | 41.3 | 4.4 together, each planted alone at tt | 0.4 GB |
-| flow | 1 | 8 with the logic bench | 8.6 | not run again, the flow is unchanged | 1.1 GB |
-| ml_segment configuration: DRC, LVS, extraction, segment bench, layout fault | 1 | 3 | 2.2 | 1.9 on two cores | 0.7 GB |
-| cell and logic benches | 3 and 1 | | under 0.2 | under 0.2 | |
-| whole run | | about 214 | 405 | 236 when the two-core run was stopped at 120 minutes, about 30 short of its end | 19 GB in use at -j 5 |
+| Run | Count in a whole run | Budget each | Before, CPU-minutes | After, CPU-minutes | Two cores, later machine, CPU-minutes | Peak memory |
+|---|---|---|---|---|---|---|
+| bank bench, 7,580 MOSFETs, 85 cycles | 3 corners | 43, aim 35 | 62.1, 62.1, 60.7 at tt, ss, ff | unchanged, no lever kept its figures within 1% | 31.8, 32.6, 35.1 at tt, ss, ff (same deck) | 5.6 GB |
+| critical_row, 1,405 MOSFETs, 12 evaluations | 80 samples, 3 plain runs | 0.67 (40 s) | 1.4 to 2.1 a run, 144.9 together | 0.78 alone (plain run at tt); 0.75 to 1.18 a sample, 0.93 on average, beside a bank run on two cores | 22.0 to 40.5 s a run, 30.8 s on average, 42.6 together | 1.0 GB |
+| model bench | 3 corners | 3 | 6.5 to 7.9 a corner, 21.8 together | 2.4, 2.4, 1.8 at tt, ss, ff, one simulation at a time beside others | 0.93, 0.97, 0.86 at tt, ss, ff | 0.4 GB |
+| planted faults in signoff/tcam.toml | 3 | 10 together | 41.3 | 4.4 together, each planted alone at tt | 2.0 together | 0.4 GB |
+| flow | 1 | 8 with the logic bench | 8.6 | not run again, the flow is unchanged | 3.8 | 1.1 GB |
+| ml_segment configuration: DRC, LVS, extraction, segment bench, layout fault | 1 | 3 | 2.2 | 1.9 on two cores | under 0.6 with the build and the unit tests | 0.7 GB |
+| cell and logic benches | 3 and 1 | | under 0.2 | under 0.2 | under 0.1 | |
+| whole run | | about 214 | 405 | 236 when the two-core run of 2026-12-21 was stopped at 120 minutes, about 30 short of its end | 152.5 (user and system time of the whole CI run) | 19 GB in use at -j 5; 11.5 GB on two cores |
 
-The whole run on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 9b57e0d with an empty HOME,
-2026-12-21) did not finish within 120 minutes and was stopped there. It had built everything, passed the unit tests,
-signed off ml_segment (SIGNOFF PASS, 1.3 minutes), run the bank at tt and ss side by side from the start (58
-minutes), then the bank at ff beside critical_row, and 72 of the 83 critical_row runs. Left were 11 critical_row
-runs, the cell, model, logic and flow benches, the planted faults and the datasheet, about 30 CPU-minutes. The peak
-in use on the machine was 17.0 GB, of which 5.6 GB was a bank run at fast and cold beside it on the other cores
-until 19:55. That run's bank deck still had the simulator's device bypass, which was then taken out because it moved
-the rising-edge gap at ss by 2.2%. Without it the bank takes 61 to 62 CPU-minutes a corner, and a whole run on two
-cores comes to about 62 + (62 + 99) / 2 + 2, about 145 minutes. The bank alone keeps the run over 120 minutes: at
-its ceiling of 43 CPU-minutes the same sum gives about 116. This is a two-core failure of the run budget, with the
-bank's figure and the levers tried in doc/run_cost.rst. Whole runs on eight cores at `-j 5` took 65 to 67 minutes.
-The whole CI run of 46fa156 on eight cores, with seven simulations at once from the job count, took 70 minutes and
-peaked at 21.0 GB in use (2026-12-22).
+The whole CI run on two cores of 2026-12-22 (`taskset -c 0,1 bash .ci/run` on a clean clone of 874906b with an empty
+HOME, on the later machine, nothing else running) exited 0 in 77 minutes: 152.5 CPU-minutes, 11.5 GB peak in
+use on the machine. `make test` chose two simulations at once. ml_segment signed off (SIGNOFF PASS), and the tcam
+run ended SIGNOFF OPEN with 26 of 27 specification items and only the energy row pending, the three planted faults
+caught and every figure of the datasheet equal to the committed datasheet's (the CI run of 46fa156). The bank ran tt and ss side by side from the start
+(32 minutes), then ff beside critical_row. This is within CI's 120 minutes and the plan's aim of 100, and the bank
+met its ceiling of 43 CPU-minutes a corner on that machine, and its aim of 35 at tt and ss (35.1 at ff). One critical_row
+sample (ff sample 16) took 40.5 CPU-seconds against 40.
+
+On the earlier machine the same run did not finish. The whole run on two cores there (`taskset -c 0,1 bash
+.ci/run` on a clean clone of 9b57e0d with an empty HOME) was stopped at 120 minutes. It had built everything, passed
+the unit tests, signed off ml_segment (SIGNOFF PASS, 1.3 minutes), run the bank at tt and ss side by side from the
+start (58 minutes), then the bank at ff beside critical_row, and 72 of the 83 critical_row runs. Left were 11
+critical_row runs, the cell, model, logic and flow benches, the planted faults and the datasheet, about 30
+CPU-minutes. The peak in use on the machine was 17.0 GB, of which 5.6 GB was a bank run at fast and cold beside it
+on the other cores until 19:55. That run's bank deck still had the simulator's device bypass, which was then taken
+out because it moved the rising-edge gap at ss by 2.2%. Without it the bank takes 61 to 62 CPU-minutes a corner on
+that machine, and a whole run on two cores there comes to about 62 + (62 + 99) / 2 + 2, about 145 minutes. So a
+two-core design machine as fast as the later machine signs off within CI's time, and one as slow as the earlier
+machine does not: the bank's time is the load of the kit's transistor models, and no simulator setting
+tried cuts it without moving a figure (doc/run_cost.rst).
+
+Whole runs on eight cores at `-j 5` took 65 to 67 minutes on the earlier machine. The whole CI run of 46fa156
+there, with seven simulations at once from the job count, took 70 minutes and peaked at 21.0 GB in use (2026-12-22).
+The whole CI run of 874906b on the later machine, seven simulations at once, took 42 minutes and 186.4
+CPU-minutes and peaked at 21.0 GB in use; by ngspice's own record the bank took 39 to 40 minutes a corner there,
+beside six other simulations.
 
 ## Set-up
 
