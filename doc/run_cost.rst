@@ -244,6 +244,66 @@ figures moved by more than 1% against that CI run:
 
 So the tolerance stays at 7.
 
+The other way, a tolerance of 3 (``set xtrtol=3``) shows how far the figures at 7 are from a tighter solution. The
+whole bank ran at tt and ss, two runs side by side on the later machine (2026-12-22), against the eight-core CI run
+of 874906b on the same machine. It took 15,902 time points (4,055 rejected) and 68,143 Newton iterations at tt,
+against 10,359 and 49,400, and 23% more transient time. Flags, words, codes and windows were identical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, at 7
+     - tt, at 3
+     - ss, at 7
+     - ss, at 3
+   * - search time (ns)
+     - 2.501
+     - 2.473 (-1.1%)
+     - 3.718
+     - 3.696 (-0.6%)
+   * - energy (fJ/bit/search)
+     - 40.92
+     - 40.81 (-0.3%)
+     - 31.95
+     - 31.96 (0.0%)
+   * - droop (mV)
+     - 104.3
+     - 104.7 (+0.4%)
+     - 72.0
+     - 74.0 (+2.8%)
+   * - stage margin (ns)
+     - 0.434
+     - 0.432 (-0.4%)
+     - 0.597
+     - 0.615 (+3.1%)
+   * - flags settled (ns)
+     - 3.003
+     - 2.969 (-1.1%)
+     - 4.428
+     - 4.404 (-0.5%)
+   * - output hold (ns)
+     - 1.672
+     - 1.632 (-2.4%)
+     - 2.522
+     - 2.533 (+0.4%)
+   * - rising-edge gap (ns)
+     - 0.227
+     - 0.240 (+5.9%)
+     - 0.405
+     - 0.417 (+3.1%)
+   * - falling-edge gap (ns)
+     - 0.507
+     - 0.498 (-1.8%)
+     - 0.805
+     - 0.813 (+0.9%)
+
+So the energy at the sign-off tolerance lies within 0.3% of the tighter solution, and the search time within 1.1%,
+while the edge gaps, the droop at ss and the output hold at tt carry a step error of 2 to 6%. Every one of those keeps
+its row with a margin larger than that: the gaps are held above 0, the stage margin above 0.2 ns, the droop at ff
+below 300 mV (128 mV in that CI run; ff was not run at 3) and the output hold above 1.1 ns, and at ss above 2.4 ns.
+The sign-off deck keeps the tolerance of 7, whose figures the release was judged on.
+
 The bank therefore stays at 61 to 62 CPU-minutes a corner on the earlier machine, above the plan's ceiling of 43,
 and keeps a whole run on two cores there over 120 minutes. This is a two-core failure of the run budget on that
 machine; on the later machine the same deck takes 32 to 35 CPU-minutes (Whole runs on the later machine, below). Its time is the model load of 7,580 of the
