@@ -271,8 +271,8 @@ First release
      - CI fails on a two-core machine
      - Job count from the cores and the free memory; critical_row's operating points without ``.ic`` and its
        precharge cut; the model bench's sweeps and fixture step cut; the planted faults on a row held at tt. The
-       bank found no lever that keeps its figures within 1%, so it stays at 61 to 62 CPU-minutes a corner, above
-       the ceiling of 43.
+       bank found no lever that keeps its figures within 1%, so it stays at 61 to 62 CPU-minutes a corner on the
+       earlier machine, above the ceiling of 43, and at 32 to 35 on an AMD EPYC at 2.45 GHz.
      - Run cost in doc/run_cost.rst and README, before and after. The whole CI run on two cores exited 0 in 77
        minutes on an AMD EPYC at 2.45 GHz (2026-12-22), with the bank at 32 to 35 CPU-minutes a corner; on the
        earlier machine, where the bank takes 61 to 62, it was stopped at 120 minutes. Open for machines as slow as

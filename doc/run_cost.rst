@@ -245,7 +245,7 @@ figures moved by more than 1% against that CI run:
 So the tolerance stays at 7.
 
 The other way, a tolerance of 3 (``set xtrtol=3``) shows how far the figures at 7 are from a tighter solution. The
-whole bank ran at tt and ss, two runs side by side on the later machine (2026-12-22), against the eight-core CI run
+whole bank, with the extracted segment, ran at tt and ss, two runs side by side on the later machine (2026-12-22), against the eight-core CI run
 of 874906b on the same machine. It took 15,902 time points (4,055 rejected) and 68,143 Newton iterations at tt,
 against 10,359 and 49,400, and 23% more transient time. Flags, words, codes and windows were identical:
 

@@ -241,26 +241,12 @@ Where the time goes and every lever tried, with its figures, are in [doc/run_cos
 | whole run | | about 214 | 405 | 236 when the two-core run of 2026-12-21 was stopped at 120 minutes, about 30 short of its end | 152.5 (user and system time of the whole CI run) | 19 GB in use at -j 5; 11.5 GB on two cores |
 
 The whole CI run on two cores of 2026-12-22 (`taskset -c 0,1 bash .ci/run` on a clean clone of 874906b with an empty
-HOME, on the later machine, nothing else running) exited 0 in 77 minutes: 152.5 CPU-minutes, 11.5 GB peak in
-use on the machine. `make test` chose two simulations at once. ml_segment signed off (SIGNOFF PASS), and the tcam
-run ended SIGNOFF OPEN with 26 of 27 specification items and only the energy row pending, the three planted faults
-caught and every figure of the datasheet equal to the committed datasheet's (the CI run of 46fa156). The bank ran tt and ss side by side from the start
-(32 minutes), then ff beside critical_row. This is within CI's 120 minutes and the plan's aim of 100, and the bank
-met its ceiling of 43 CPU-minutes a corner on that machine, and its aim of 35 at tt and ss (35.1 at ff). One critical_row
-sample (ff sample 16) took 40.5 CPU-seconds against 40.
-
-On the earlier machine the same run did not finish. The whole run on two cores there (`taskset -c 0,1 bash
-.ci/run` on a clean clone of 9b57e0d with an empty HOME) was stopped at 120 minutes. It had built everything, passed
-the unit tests, signed off ml_segment (SIGNOFF PASS, 1.3 minutes), run the bank at tt and ss side by side from the
-start (58 minutes), then the bank at ff beside critical_row, and 72 of the 83 critical_row runs. Left were 11
-critical_row runs, the cell, model, logic and flow benches, the planted faults and the datasheet, about 30
-CPU-minutes. The peak in use on the machine was 17.0 GB, of which 5.6 GB was a bank run at fast and cold beside it
-on the other cores until 19:55. That run's bank deck still had the simulator's device bypass, which was then taken
-out because it moved the rising-edge gap at ss by 2.2%. Without it the bank takes 61 to 62 CPU-minutes a corner on
-that machine, and a whole run on two cores there comes to about 62 + (62 + 99) / 2 + 2, about 145 minutes. So a
-two-core design machine as fast as the later machine signs off within CI's time, and one as slow as the earlier
-machine does not: the bank's time is the load of the kit's transistor models, and no simulator setting
-tried cuts it without moving a figure (doc/run_cost.rst).
+HOME, on the later machine, nothing else running) exited 0 in 77 minutes, with 152.5 CPU-minutes and 11.5 GB peak in
+use: ml_segment SIGNOFF PASS, tcam SIGNOFF OPEN with only the energy row pending, the three planted faults caught, and
+every figure of the datasheet equal to the committed one (the CI run of 46fa156). On the earlier machine, where the
+bank takes 61 to 62 CPU-minutes a corner, the whole run on two cores was stopped at 120 minutes with about 30
+CPU-minutes left, and would take about 145: a two-core design machine as slow as that one does not sign off within
+CI's time. Both runs, with every lever tried on the bank and critical_row, are in doc/run_cost.rst.
 
 Whole runs on eight cores at `-j 5` took 65 to 67 minutes on the earlier machine. The whole CI run of 46fa156
 there, with seven simulations at once from the job count, took 70 minutes and peaked at 21.0 GB in use (2026-12-22).
