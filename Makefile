@@ -30,6 +30,7 @@ COSIM := build/cosim/bank_host.vvp
 LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_start.inc benches/bank_io.inc benches/critical_row_rows.inc
 
 LAYOUT := build/layout/ml_segment.gds
+TILE := build/layout/ml_tile.gds
 
 .PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell model crossings output-window logic flow unit test datasheet clean
 
@@ -47,10 +48,13 @@ levels:
 check-levels: levels
 	git diff --exit-code -- $(LEVELS)
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(TILE)
 
-$(LAYOUT): layout/ml_segment.tcl layout/tcam_cell.tcl
+$(LAYOUT): layout/ml_segment.tcl layout/tcam_cell.tcl layout/paint.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ml_segment.tcl </dev/null
+
+$(TILE): $(LAYOUT) layout/ml_tile.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ml_tile.tcl </dev/null
 
 drc: layout
 	signoff run $(SEGMENT_CONFIG) --only drc
@@ -67,6 +71,7 @@ segment: layout
 
 layout-png: layout
 	$(PYTHON_LAYOUT) doc/plot_layout.py $(LAYOUT) ml_segment doc/ml_segment_layout.png
+	$(PYTHON_LAYOUT) doc/plot_layout.py $(TILE) ml_tile doc/ml_tile_layout.png
 
 sim: build
 	signoff sim $(CONFIG) bank --corner $(CORNER) $(AT) --out build/signoff/sim-$(CORNER)

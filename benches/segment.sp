@@ -44,7 +44,7 @@ vo2 o2 0 0
 vz3 z3 0 0
 vo3 o3 0 0
 
-* bit lines, high outside the writes, through 100 ohm onto 14 fF of wire
+* bit lines, high outside the writes, through 100 ohm onto 20 fF of wire, 17 other rows at 1.15 fF a row
 bblz0 blz0_source 0 v = v(supply) - v(first_write) * v(z0) - v(second_write) * (v(supply) - v(z0))
 bblz_n0 blz_n0_source 0 v = v(supply) - v(first_write) * (v(supply) - v(z0)) - v(second_write) * v(z0)
 bblo0 blo0_source 0 v = v(supply) - v(first_write) * v(o0) - v(second_write) * (v(supply) - v(o0))
@@ -77,22 +77,22 @@ rblz3 blz3_source blz3 100
 rblz_n3 blz_n3_source blz_n3 100
 rblo3 blo3_source blo3 100
 rblo_n3 blo_n3_source blo_n3 100
-cw_blz0 blz0 0 14f
-cw_blz_n0 blz_n0 0 14f
-cw_blo0 blo0 0 14f
-cw_blo_n0 blo_n0 0 14f
-cw_blz1 blz1 0 14f
-cw_blz_n1 blz_n1 0 14f
-cw_blo1 blo1 0 14f
-cw_blo_n1 blo_n1 0 14f
-cw_blz2 blz2 0 14f
-cw_blz_n2 blz_n2 0 14f
-cw_blo2 blo2 0 14f
-cw_blo_n2 blo_n2 0 14f
-cw_blz3 blz3 0 14f
-cw_blz_n3 blz_n3 0 14f
-cw_blo3 blo3 0 14f
-cw_blo_n3 blo_n3 0 14f
+cw_blz0 blz0 0 20f
+cw_blz_n0 blz_n0 0 20f
+cw_blo0 blo0 0 20f
+cw_blo_n0 blo_n0 0 20f
+cw_blz1 blz1 0 20f
+cw_blz_n1 blz_n1 0 20f
+cw_blo1 blo1 0 20f
+cw_blo_n1 blo_n1 0 20f
+cw_blz2 blz2 0 20f
+cw_blz_n2 blz_n2 0 20f
+cw_blo2 blo2 0 20f
+cw_blo_n2 blo_n2 0 20f
+cw_blz3 blz3 0 20f
+cw_blz_n3 blz_n3 0 20f
+cw_blo3 blo3 0 20f
+cw_blo_n3 blo_n3 0 20f
 
 * key of each column, latched in precharge, every column cared
 vkey0 key0_source 0 0
@@ -111,31 +111,31 @@ xsl2 key2 supply eval sl2 slb2 supply 0 sl_driver
 xsl3 key3 supply eval sl3 slb3 supply 0 sl_driver
 
 * the other 17 rows as one comparison device a line, on and passing onto their g nodes, plus their line
-* 1.2 fF a row from the first extraction of the segment (1.07 fF on metal3), and 1 fF to the driver
+* 1.05 fF a row from the extraction of the segment, and 1 fF to the driver
 xother_sl0 sl0 0 other_sl0 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17 ; one per row, the worst case of every row mismatching on this line
 cg_other_sl0 other_sl0 0 41f ; g nodes of 17 rows
-cw_sl0 sl0 0 21f
+cw_sl0 sl0 0 19f
 xother_slb0 slb0 0 other_slb0 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17
 cg_other_slb0 other_slb0 0 41f
-cw_slb0 slb0 0 21f
+cw_slb0 slb0 0 19f
 xother_sl1 sl1 0 other_sl1 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17
 cg_other_sl1 other_sl1 0 41f
-cw_sl1 sl1 0 21f
+cw_sl1 sl1 0 19f
 xother_slb1 slb1 0 other_slb1 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17
 cg_other_slb1 other_slb1 0 41f
-cw_slb1 slb1 0 21f
+cw_slb1 slb1 0 19f
 xother_sl2 sl2 0 other_sl2 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17
 cg_other_sl2 other_sl2 0 41f
-cw_sl2 sl2 0 21f
+cw_sl2 sl2 0 19f
 xother_slb2 slb2 0 other_slb2 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17
 cg_other_slb2 other_slb2 0 41f
-cw_slb2 slb2 0 21f
+cw_slb2 slb2 0 19f
 xother_sl3 sl3 0 other_sl3 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17
 cg_other_sl3 other_sl3 0 41f
-cw_sl3 sl3 0 21f
+cw_sl3 sl3 0 19f
 xother_slb3 slb3 0 other_slb3 supply sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17
 cg_other_slb3 other_slb3 0 41f
-cw_slb3 slb3 0 21f
+cw_slb3 slb3 0 19f
 
 * segment under test, in stage 2
 xdut wl blz0 blz_n0 blo0 blo_n0 sl0 slb0 blz1 blz_n1 blo1 blo_n1 sl1 slb1

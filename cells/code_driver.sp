@@ -25,7 +25,7 @@ xc2p ken_n2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xc2n ken_n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; settles 0.7 pF of leg gates and wire in 2 ns at ss
 
 * wires
-cw_ken_n0 ken_n0 vss 270f ; outside the drawn segments: over the cells of 72 segments and up the array, 1,800 um
-cw_ken_n1 ken_n1 vss 270f ; outside the drawn segments: over the cells of 72 segments and up the array, 1,800 um
-cw_ken_n2 ken_n2 vss 270f ; outside the drawn segments: over the cells of 72 segments and up the array, 1,800 um
+cw_ken_n0 ken_n0 vss 20f ; outside the drawn segments, which carry the code lines up each segment column: along the array's edge across four columns and to the driver, 130 um
+cw_ken_n1 ken_n1 vss 20f ; outside the drawn segments, which carry the code lines up each segment column: along the array's edge across four columns and to the driver, 130 um
+cw_ken_n2 ken_n2 vss 20f ; outside the drawn segments, which carry the code lines up each segment column: along the array's edge across four columns and to the driver, 130 um
 .ends

@@ -21,7 +21,7 @@ xrep_n2 rep_mid1 eval rep_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 xrep_n3 rep_mid2 cal vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series
 
 * wires
-cw_eval2_n eval2_n vss 20f ; down the word-sense column, 16 rows
-cw_eval2_rep_n eval2_rep_n vss 3f ; two replica rows
+cw_eval2_n eval2_n vss 14f ; down the word-sense column, 16 rows of 4.4 um
+cw_eval2_rep_n eval2_rep_n vss 2f ; two replica rows
 cw_t_miss t_miss vss 3f ; from the timing segment
 .ends

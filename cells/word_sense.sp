@@ -21,9 +21,9 @@ xen_n2 en miss0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * wires, with the word sense at the array edge beside segment 0
 * segment 0 discharges in most searches and the flag in almost every one, so their wires are the short ones
 cw_miss0 miss0 vss 1f
-cw_miss1 miss1 vss 5f ; over segment 0, 35 um
-cw_miss2 miss2 vss 11f ; two segments
-cw_miss3 miss3 vss 16f ; three segments
+cw_miss1 miss1 vss 4f ; over segment 0, 26 um
+cw_miss2 miss2 vss 8f ; two segments
+cw_miss3 miss3 vss 12f ; three segments
 cw_match match vss 1f
-cw_en en vss 18f ; along the row to the footers of segments 1 to 3, 118 um
+cw_en en vss 13f ; along the row to the footers of segments 1 to 3, 87 um
 .ends

@@ -105,7 +105,9 @@ Keeper legs in two rows
 
 The first drawn segment placed the seven keeper legs in two rows, the four legs of bit 2 below and the three others
 above and mirrored, to keep the segment under 29 um wide. The codes then had no common centroid, and a vertical
-gradient would have moved the code steps apart. The legs now sit in one row in one orientation, interleaved.
+gradient would have moved the code steps apart. The first release put the legs in one row in one orientation,
+interleaved. The compact segment has two strips again, but every weight now has legs of both orientations, and each
+weight's legs are centred on the middle of the strips.
 
 Two solver threads per simulation
 ---------------------------------
@@ -206,3 +208,49 @@ cores of a faster machine (AMD EPYC at 2.45 GHz, 2026-12-22) exited 0 in 77 minu
 CPU-minutes a corner and the same figures. The cause is the CPU time of the kit's transistor models on the machine;
 no design or simulator change fixes it on the earlier machine. The record, and every lever tried, is in
 doc/run_cost.rst.
+
+Second access device out of line
+--------------------------------
+
+The compact cell was planned with each half's two access devices, storage nodes and pull-downs on one straight
+strip. The step from the 0.64 um pull-down to the 0.42 um access device must sit 0.25 um from the pull-down gate
+(poly.7) and 0.075 um from the access gate's end cap (poly.4), which made the strip 4.66 um long against a 4.5 um cell.
+The second access device of each half now stands on a leg of diffusion below the z_n end, gated by the horizontal
+word-line poly.
+
+Cell tracks in a different order from the periphery
+---------------------------------------------------
+
+The periphery of the compact segment was first drawn for tracks ordered vss, vg, ml, pre and wl from the lower edge,
+while the cell ended with vss, pre, wl, ml and vg, which put ml and vg through the keeper strips. The segment script now
+stops with an error when the cell's order is not the one it is drawn for, and its devices below pre reach ml through
+a lane of their own and a metal2 riser beside cell 0.
+
+Mirrored rows too close at the vss edge
+---------------------------------------
+
+The first tile of the compact segment failed DRC only at the edge between the two rows that share vss: contact cuts
+on the vss rail 0.085 um from the edge (mcon.2 between the mirrored cuts) and the via2 pad of the vdd line 0.135 um
+from it (met3.2). The rail cuts now keep 0.095 um and the via2 pad 0.155 um from the edge. A segment alone cannot show
+this, which is why the tile is a listed cell.
+
+miss next to the mirrored row's miss
+------------------------------------
+
+In the compact segment, miss runs on local interconnect along the vss edge from the sense pfet to the sense nfet,
+because every other li lane in the periphery is taken. The tile's extraction gives 0.288 fF from one row's miss to the
+mirrored row's miss, against at most 0.1 fF. A reroute was drawn (the sense nfet's row reversed, miss on metal2 above
+the devices under pre and ml kept on metal1), DRC- and LVS-clean with 0.075 fF. With it the segment bench aborted at
+the first time step in every run at tt and ss ("Timestep too small; initial timepoint", on a bit-line source branch),
+and the same deck without KLU finished with no errors. The cause was not found, so the reroute is not in the layout
+and the coupling stays above its limit. The word lines of the same two rows couple 0.159 fF over two segments, also
+above the limit, and were not reworked.
+
+A compact cell with a heavier match line
+----------------------------------------
+
+The compact cell puts 1.67 fF on ml against 1.09 fF in the first drawing, 0.51 fF of it to vg, because both tracks lie
+side by side above the pull-down strips and the match device reaches them through metal2 jumpers beside the inner bit
+lines. Two other track orders were tried on the cell: ml at the bottom gave ml 1.01 fF and pre 1.71 fF, ml at the top
+gave ml 1.84 fF. pre was kept light, so the segment's ml rose from 6.68 to 9.36 fF and vg from 6.16 to 7.98 fF, and
+the search energy did not fall as the plan expected (doc/energy_attempts.rst, attempt 5).

@@ -263,8 +263,9 @@ First release
      - blocks the array, hides a fault
      - A compact, tileable cell and segment with static rails at both row edges, and a drawn tile of three rows by
        two segments checked by signoff's DRC and LVS.
-     - Open. The redraw of tcam_cell and ml_segment with its tile is the next layout step, so today only a lone
-       segment is checked and extracted.
+     - ml_tile (cells/ml_tile.sp, layout/ml_tile.tcl), three rows by two segments with the middle row flipped, is
+       DRC- and LVS-clean in the ml_segment configuration, so the 4.4 um pitch and both kinds of row edge are
+       checked. Its coupling across the vss edge is still above 0.1 fF for miss and wl (P2).
    * - L2
      - A whole run cost about 270 CPU-minutes, at least 135 minutes on two cores against CI's 120, and at
        ``signoff run -j 5`` on two cores each bank run got 0.4 of a core and passed its 90-minute limit.
@@ -328,12 +329,15 @@ Revised layout and run budget
      - hides a droop fault
      - Static rails at both row edges, a tile of three rows by two segments, and its extraction read once for the
        largest coupling across a boundary (at most 0.1 fF).
-     - Open, with L1.
+     - The tile's extraction, read once: 0.288 fF from miss to the mirrored row's miss and 0.159 fF between the
+       word lines over two segments across the vss edge, 0.041 fF at most across the vddc edge (README, Layout).
+       Open for miss and wl; a rerouted miss (0.075 fF) is in doc/design_failures.rst and not in the layout.
    * - P3
      - A 25 um segment does not close with a cell 4.5 to 4.8 um wide and keeper legs that cannot share diffusion.
      - sends the redraw after a length it cannot reach
      - Cell at most 4.8 by 4.4 um, keeper legs in pairs sharing their vdd diffusion, segment at most 26 um.
-     - Open, with L1.
+     - tcam_cell 4.5 by 4.4 um (19.8 um2) and ml_segment 25.94 um long, drawn and signed off in the ml_segment
+       configuration (README, Layout).
    * - P4
      - Both circuit faults aimed at model_delay, held at three corners, so they reran the model bench six times, 24
        to 36 CPU-minutes against 10.
@@ -347,4 +351,4 @@ Revised layout and run budget
        as separate ports.
      - blocks LVS
      - The two wells stay 1.27 um apart and are never merged.
-     - ml_segment LVS, which the drawn segment passes today; the compact redraw keeps the rule.
+     - ml_segment and ml_tile LVS, with the periphery nwell 1.27 um from the cells' nwell on both sides.

@@ -2,14 +2,14 @@ Search energy attempts
 ======================
 
 Search energy is the bank's supply energy over the 32 searches of the half-don't-care table divided by 32 x 256, at
-tt (1.8 V, 27 C). With the drawn segment extracted, the staged bank measures 40.9 fJ/bit against the specification's
+tt (1.8 V, 27 C). With the compact segment drawn and extracted, the staged bank measures 40.4 fJ/bit against the specification's
 40 fJ/bit, so the row is not met and stays on the pending list with this figure. On the schematic with estimated wire
 loads it measured 35.1 fJ/bit. The plan aimed at 34 fJ/bit on the schematic, to keep the row with margin once the
 segment was extracted, and that aim was not reached. This page keeps the record of each attempt and each change, and
 the analysis of what remains.
 
 Every figure below is one run of the bank bench at tt (``signoff sim signoff/tcam.toml bank --corner tt``). Steps 1
-to 3h ran on the schematic with estimated wire loads, steps 4a and 4b on the extracted segment with the other blocks
+to 3h ran on the schematic with estimated wire loads, steps 4a to 5b on the extracted segment with the other blocks
 on the schematic. Group figures are per search.
 
 Attempts
@@ -135,6 +135,24 @@ Attempts
      - 0.47
      - 0.59
      - 0.13
+   * - 5a
+     - compact cell and segment (4.5 by 4.4 um, 25.94 um), wire estimates at the new pitch
+     - 40.8
+     - 3.65
+     - 2.90
+     - 2.79
+     - 0.47
+     - 0.50
+     - 0.13
+   * - 5b
+     - 5a with the pre buffer chain trimmed and the word-line latches clocked only before an access
+     - 40.4
+     - 3.55
+     - 2.92
+     - 2.77
+     - 0.47
+     - 0.50
+     - 0.14
 
 The cell group (SRAM halves) is below 0.001 pJ in every run. Step 3d is the first staged design as it was committed
 and step 3h the final design. The other steps ran on a copy of one of them with the later changes taken out again:
@@ -225,3 +243,82 @@ them. The 0.9 fJ/bit still missing is 0.23 pJ a search. The levers left untried 
    periphery with it, about 0.05 pJ.
 3. pre brought to each segment by a vertical spine per segment column, so that it no longer crosses the 12 um
    periphery of every segment along the row, about 0.1 pJ.
+
+Attempt 5
+---------
+
+Attempt 5 is the compact, tileable drawing: a 4.5 by 4.4 um cell (19.8 um2) and a 25.94 um segment whose rows mirror
+about static rails. The wire estimates outside the segments follow the new pitch (segments abutted at 25.94 um, rows
+4.4 um high). The plan expected the extracted bank at 9.58 pJ (37.4 fJ/bit) from it. Step 5a, the drawing alone,
+measured 10.43 pJ (40.8 fJ/bit), in the run of 2026-12-22 whose folder is build/l5-tt, against the budget as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Step 4b (pJ)
+     - Budget (pJ)
+     - Step 5a (pJ)
+     - Step 5b (pJ)
+   * - phase: pre, eval, drivers, replicas, latch clocks
+     - 3.83
+     - 3.40
+     - 3.65
+     - 3.55
+   * - search lines, drivers, g nodes
+     - 2.82
+     - 2.55
+     - 2.90
+     - 2.92
+   * - match lines, keepers, sense, local inverters, footer nodes
+     - 2.64
+     - 2.50
+     - 2.79
+     - 2.77
+   * - word sense, stage timer and gates
+     - 1.06
+     - 1.00
+     - 0.97
+     - 0.98
+   * - code driver, word lines, bit lines, latches, SRAM
+     - 0.13
+     - 0.13
+     - 0.13
+     - 0.14
+   * - total
+     - 10.47
+     - 9.58
+     - 10.43
+     - 10.35
+
+Only the word-sense group met its budget, through the shorter miss and en wires. The phase group fell by 0.18 pJ, but
+mostly through the estimated wire outside the segments (pre's spine and latch run, eval and the latch clocks at the
+new width). The extracted pre track did not fall: 6.56 fF a segment against 6.62 fF and the plan's 5.2 fF, because the
+narrower cell keeps about the same wire and coupling a cell (1.15 fF, 0.46 fF of it to vss and 0.25 fF to wl) and the
+periphery still carries 2 fF of it. The match-line group rose, because the compact cell puts ml and vg side by side
+above the pull-down strips, with metal2 jumpers beside the inner bit lines: ml rose from 6.68 to 9.36 fF a segment and
+vg from 6.16 to 7.98 fF. The search lines stayed at 1.05 fF a row against the plan's 0.8 fF, since the metal3 line and
+its contact stack, and not the cell's height, set most of it. Their group rose by 0.08 pJ. The compact cell's g node
+extracts to 1.09 fF against 0.74 fF, which is the likely cause, though the rise was not split by node.
+
+The next levers of the plan were then taken, each first measured alone on the first drawing against step 4b (runs of
+2026-12-22, bank at tt): the pre buffer chain trimmed (the three buffers ahead of the pre stage made smaller, with pre's
+fall unchanged at ss) saved 0.02 pJ, and the 19 word-line input latches clocked by their own pair, opened only in the
+precharge before a read or write, saved 0.08 pJ. In a scratch deck of the chain (not kept), trimming the pre stage itself (xpre_up at 6 to 11 um against 16)
+saved 60 to 110 fJ in the chain, but the slower rise of pre cost 60 fJ at tt and 170 fJ at ff in crowbar current of the 68
+local inverters, so that stage was kept. Step 5b has both levers on the compact drawing: 10.35 pJ, 40.4 fJ/bit (run
+folder build/a5-tt). A bank at ss with step 5b (build/a5-ss) met every row, with a search time of 3.60 ns and the
+lowest bit line at 1529 mV against 1500 mV.
+
+Analysis after attempt 5
+------------------------
+
+The 0.4 fJ/bit still missing is 0.11 pJ a search, and the 37.5 fJ/bit aim is 0.75 pJ away. The compact drawing did not
+deliver the lighter tracks that the budget assumed, so the levers that are left are in the cell:
+
+1. ml and vg apart. Two other track orders were tried on the cell alone: ml at the bottom beside the vss rail gave
+   ml 1.01 fF a cell but pre 1.71 fF, and ml at the top gave 1.84 fF. A cell that keeps pre alone and moves vg away
+   from ml, or takes the match device's contacts without the metal2 jumpers, would recover about 2.7 fF of ml and
+   1.8 fF of vg a segment, roughly 0.15 pJ a search over the 19 discharges and the footer nodes.
+2. pre's run across the periphery (about 2 fF a segment) by a vertical spine per segment column, about 0.1 pJ.
+3. pre at a wider spacing from vss and wl in the cell, each 0.1 fF/um less on pre being about 0.8 pJ.

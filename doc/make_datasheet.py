@@ -414,10 +414,15 @@ Layout
 
 .. figure:: ml_segment_layout.png
 
-   The drawn ml_segment: four cells, footer, local pre_n inverter, precharge, seven keeper legs and the sense
-   inverter. {segment_report['figures']['ml_segment.area_um2']:.1f} um2, cell
+   The drawn ml_segment: four cells, footer, local pre_n inverter, precharge, seven keeper legs with their dummies
+   in two strips and the sense inverter. {segment_report['figures']['ml_segment.area_um2']:.1f} um2, cell
    {segment_report['figures']['tcam_cell.area_um2']:.2f} um2, {segment_report['figures']['ml_segment.wiring_fF']:.1f} fF
    of extracted wiring. {segment_run}. Tag: extracted.
+
+.. figure:: ml_tile_layout.png
+
+   ml_tile, three rows of two segments at the array's pitch with the middle row flipped, checked by DRC and LVS in
+   the same run. {segment_report['figures']['ml_tile.area_um2']:.1f} um2. Tag: extracted.
 
 Open items
 ----------

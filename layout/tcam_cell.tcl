@@ -1,247 +1,260 @@
 # tile geometry in um, read by layout/ml_segment.tcl
 array set cell {
-    width 5.48    height 6.13
-    vdd,y0 0.18   vdd,y1 0.47
-    pre,y0 2.5    pre,y1 2.64
-    vss,y0 3.12   vss,y1 3.42
-    wl,y0 4.995   wl,y1 5.225
-    vg,y0 5.455   vg,y1 5.595
-    ml,y0 5.875   ml,y1 6.015
-    blz,x0 0.21   blz,x1 0.35   blz,layer m2
-    blz_n,x0 1.30 blz_n,x1 1.44 blz_n,layer m2
-    sl,x0 1.95    sl,x1 2.25    sl,layer m3
-    slb,x0 3.23   slb,x1 3.53   slb,layer m3
-    blo_n,x0 4.04 blo_n,x1 4.18 blo_n,layer m2
-    blo,x0 5.13   blo,x1 5.27   blo,layer m2
-    left_keepout 0.0
+    width 4.5      height 4.4
+    vss,y0 0.0     vss,y1 0.17
+    pre,y0 0.805   pre,y1 0.945
+    wl,y0 1.485    wl,y1 1.625
+    ml,y0 2.38     ml,y1 2.52
+    vg,y0 2.84     vg,y1 2.98
+    vdd,y0 4.23    vdd,y1 4.4
+    nwell,y0 2.80
+    blz_n,x0 0.46  blz_n,x1 0.60  blz_n,layer m2
+    blz,x0 1.53    blz,x1 1.67    blz,layer m2
+    blo,x0 2.83    blo,x1 2.97    blo,layer m2
+    blo_n,x0 3.90  blo_n,x1 4.04  blo_n,layer m2
+    sl,x0 1.0      sl,x1 1.3      sl,layer m3
+    slb,x0 3.2     slb,x1 3.5     slb,layer m3
 }
 
-proc column {net} {
+source [file join [file dirname [info script]] paint.tcl]
+
+# the o half mirrors the z half about the middle of the tile
+proc mirror_x {x} {
     global cell
-    expr {($cell($net,x0) + $cell($net,x1)) / 2.0}
+    expr {$cell(width) - $x}
 }
 
-proc area {x0 y0 x1 y1} {
-    set xa [expr {round(200 * min($x0, $x1))}]
-    set xb [expr {round(200 * max($x0, $x1))}]
-    set ya [expr {round(200 * min($y0, $y1))}]
-    set yb [expr {round(200 * max($y0, $y1))}]
-    box values $xa $ya $xb $yb
+proc both_halves {layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [mirror_x $x0] $y0 [mirror_x $x1] $y1
 }
 
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
+proc both_halves_square {layer x y side} {
+    square $layer $x $y $side
+    square $layer [mirror_x $x] $y $side
 }
 
-# generated device with its gate centred at (x, y)
-# min_allc 0 keeps the generator from adding alternate gate contacts to
-# fingers shorter than 0.26 um. Every gate contact is drawn here instead.
-proc device {name kind w l nf x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf m 1 \
-        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 min_allc 0
-    select cell $name
-    lassign [box values] xa ya xb yb
-    move to [expr {round(200 * $x) - ($xb - $xa) / 2}] \
-        [expr {round(200 * $y) - ($yb - $ya) / 2}]
-    select clear
-}
+paint_begin tcam_cell_raw
 
-# mcon on the contact at x, met1 strap, via1 onto the met2 line at xv
-proc line_tap {x xv y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {min($x, $xv) - 0.145}] [expr {$y - 0.16}] \
-        [expr {max($x, $xv) + 0.145}] [expr {$y + 0.16}]
-    rect via1 [expr {$xv - 0.13}] [expr {$y - 0.13}] [expr {$xv + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$xv - 0.13}] [expr {$y - 0.16}] [expr {$xv + 0.13}] [expr {$y + 0.16}]
-}
+# wells
+rect nwell 0 $cell(nwell,y0) $cell(width) $cell(height)
 
-# mcon, via1 and via2 stacked on the contact at x, up to a met3 line
-# the met3 pad is 0.33 um because met3 must enclose via2 by 0.065 um, which a
-# minimum-width line does not
-proc stack_tap {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
+# pull-down strips
+# painted by hand: z_n | xzdb | vss | xzd | z | xza | blz, 0.64 um wide up
+# to z and 0.42 um under xza, with xzab on a leg below the z_n end and its
+# gate on the horizontal word line (the o half mirrored). The step in width
+# must sit 0.25 um from xzd and 0.075 um from xza (poly.7, poly.4), which
+# leaves no room for a second access device in line within 4.5 um.
+both_halves ndiff 0.235 1.79 1.56 2.43
+both_halves ndiff 1.56 1.79 2.05 2.21
+both_halves ndiff 0.235 1.015 0.655 1.79
 
-# x inside the current half, positive towards the compare devices
-proc hx {x} {
-    global half_center half_side
-    expr {$half_center + $half_side * $x}
-}
+# pull-up strips
+both_halves pdiff 0.365 3.025 1.70 3.445
 
-proc hrect {layer x0 y0 x1 y1} {
-    rect $layer [hx $x0] $y0 [hx $x1] $y1
-}
+# compare pair
+rect pdiff 1.495 3.745 3.005 4.165
 
-# one 6T half centred at x = center, storing q on the side away from the
-# compare devices and qn on the side facing them, with the qn bit line at
-# x = inner
-proc half {center side q qn inner} {
-    global half_center half_side
-    set half_center $center
-    set half_side $side
+# storage gates
+# each inverter's nfet and pfet share one straight poly, 0.15 um at the nfet
+# and 0.25 um at the pfet, widened on the side away from the supply contact
+both_halves poly 0.73 1.66 0.88 2.60
+both_halves poly 0.63 2.60 0.88 3.63
+both_halves poly 0.59 3.63 0.92 3.90
+both_halves poly 1.16 1.66 1.31 2.54
+both_halves poly 1.10 2.54 1.37 2.87
+both_halves poly 1.16 2.87 1.41 3.67
 
-    device x${q}u pfet_01v8 0.42 0.25 2 $center 0.96
-    device x${q}d nfet_01v8 0.64 0.15 2 $center 3.27
-    device x${q}a nfet_01v8 0.42 0.15 1 [hx -0.5] 4.53
-    device x${q}ab nfet_01v8 0.42 0.15 1 [hx 0.5] 4.53
+# compare gates, each a branch of its half's z_n gate
+both_halves poly 1.16 3.52 2.11 3.67
+both_halves poly 1.76 3.67 2.11 4.295
+both_halves pfetlvt 1.76 3.745 2.11 4.165
 
-    # supplies
-    hrect li -0.085 0.24 0.085 0.96
-    hrect mcon -0.085 3.185 0.085 3.355
+# word line
+both_halves poly 0.105 1.30 1.785 1.45
+both_halves poly 1.635 1.45 1.785 2.34
+rect poly 1.385 1.175 1.715 1.45
+rect poly 2.97 1.175 3.30 1.45
 
-    # q drains and the inner gate
-    # the inner gate is cut where the qn branch crosses, and its two
-    # contacts are joined again in li.
-    hrect li -0.625 1.17 -0.355 2.95
-    hrect li -0.625 1.465 0.285 1.635
-    hrect li -0.625 2.485 0.305 2.655
-    hrect poly 0.145 1.17 0.335 1.715
-    hrect poly 0.065 1.385 0.335 1.715
-    hrect pc 0.115 1.465 0.285 1.635
-    hrect li 0.115 1.385 0.285 1.715
-    hrect poly 0.165 2.405 0.315 2.95
-    hrect poly 0.085 2.405 0.355 2.735
-    hrect pc 0.135 2.485 0.305 2.655
-    hrect li 0.135 2.405 0.305 2.735
+# match device
+device xnm nfet_01v8 0.42 0.5 1 2.25 0.445 top
 
-    # qn drains, outer gate and the branch to the compare gate
-    hrect li 0.455 0.71 0.645 1.21
-    hrect li 0.475 0.96 0.645 3.12
-    hrect li 0.395 2.95 0.645 3.12
-    hrect poly -0.315 1.17 -0.165 2.95
-    hrect poly -0.315 1.925 1.595 2.195
-    hrect pc 0.475 1.975 0.645 2.145
+# g line from the compare source to the match gate
+rect poly 2.175 1.095 2.325 2.40
+rect poly 2.115 2.32 2.385 2.65
 
-    # access devices
-    hrect li -0.565 3.27 -0.395 3.97
-    hrect li -0.565 3.8 -0.195 3.97
-    hrect li -0.365 3.8 -0.195 4.36
-    hrect li 0.395 3.27 0.565 3.97
-    hrect li 0.195 3.8 0.565 3.97
-    hrect li 0.195 3.8 0.365 4.36
-    foreach x {-0.5 0.5} {
-        hrect poly [expr {$x - 0.075}] 4.74 [expr {$x + 0.075}] 5.275
-        hrect poly [expr {$x - 0.135}] 4.945 [expr {$x + 0.135}] 5.275
-        hrect pc [expr {$x - 0.085}] 5.025 [expr {$x + 0.085}] 5.195
-        hrect li [expr {$x - 0.085}] 4.945 [expr {$x + 0.085}] 5.275
-        hrect mcon [expr {$x - 0.085}] 5.025 [expr {$x + 0.085}] 5.195
-    }
-    line_tap [hx -0.72] [hx -0.72] 4.53
-    line_tap [hx 0.72] $inner 4.53
-}
+# reset device
+# painted by hand: its gate contact sits off the gate so that the drain can
+# rise to the g route
+rect ndiff 0.71 0.235 1.44 0.655
+rect poly 1.0 0.105 1.15 0.795
+rect poly 0.775 0.795 1.15 1.065
 
-set cwd [pwd]
-file mkdir build/layout
-cd build/layout
-set old_units [units]
-set old_snap [snap]
-units internal
-snap internal
+# taps
+rect psd 4.06 0.235 4.365 0.655
+both_halves nsd 0.18 3.715 0.48 4.22
 
-# start from nothing, also when sourced a second time
-file delete -force tcam_cell.mag
-foreach name {tcam_cell tcam_cell_raw} {
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        cellname delete $name
-    }
-}
-load tcam_cell_raw -silent
+# diffusion and tap contacts
+both_halves ndc 0.405 1.96 0.575 2.13
+both_halves ndc 0.935 1.96 1.105 2.13
+both_halves ndc 1.39 1.96 1.56 2.13
+both_halves ndc 1.84 1.96 2.01 2.13
+both_halves ndc 0.445 1.075 0.615 1.245
+both_halves pdc 0.405 3.15 0.575 3.32
+both_halves pdc 0.935 3.15 1.105 3.32
+both_halves pdc 1.49 3.15 1.66 3.32
+rect pdc 1.535 3.89 1.705 4.06
+rect pdc 2.165 3.89 2.335 4.06
+rect pdc 2.795 3.89 2.965 4.06
+rect ndc 0.77 0.36 0.94 0.53
+rect ndc 1.21 0.36 1.38 0.53
+rect psc 4.125 0.36 4.295 0.53
+both_halves nsc 0.245 3.90 0.415 4.07
 
-# storage halves, o mirrored from z about the compare devices
-half 1.0 1 z z_n [column blz_n]
-half 4.48 -1 o o_n [column blo_n]
+# poly contacts
+both_halves pc 1.15 2.62 1.32 2.79
+both_halves pc 0.67 3.68 0.84 3.85
+rect pc 1.465 1.225 1.635 1.395
+rect pc 3.05 1.225 3.22 1.395
+rect pc 2.165 2.40 2.335 2.57
+rect pc 0.855 0.845 1.025 1.015
 
-# compare pfets xpz and xpo on a shared g source
-device xpc pfet_01v8_lvt 0.42 0.35 2 2.74 0.96
-rect poly 2.245 1.17 2.595 2.195
-rect poly 2.885 1.17 3.235 2.195
-rect li 2.655 0.96 2.825 4.04
-stack_tap [column sl] 0.96
-stack_tap [column slb] 0.96
+# cross-coupling
+# the z_n gate reaches the z_n column in the gap above the pull-downs, the
+# z gate reaches the z column above the pull-ups, each crossing the other
+# gate in li
+both_halves li 0.325 1.96 0.655 2.13
+both_halves li 0.405 1.96 0.575 3.32
+both_halves li 0.325 3.15 0.655 3.32
+both_halves li 0.405 2.62 1.32 2.79
+both_halves li 1.15 2.54 1.32 2.87
+both_halves li 1.39 1.88 1.56 2.21
+both_halves li 1.49 1.88 1.66 3.72
+both_halves li 0.59 3.55 1.66 3.72
+both_halves li 0.59 3.68 0.92 3.85
 
-# reset device on pre
-device xnr nfet_01v8 0.42 0.15 1 2.96 3.16
-rect poly 2.885 2.405 3.035 2.95
-rect poly 2.945 2.405 3.215 2.735
-rect pc 2.995 2.485 3.165 2.655
-rect li 2.995 2.405 3.165 2.735
-rect mcon 2.995 2.485 3.165 2.655
-rect m1 2.935 2.455 3.225 2.685
-rect li 3.095 3.16 3.265 4.01
-rect mcon 3.095 3.185 3.265 3.355
+# supplies
+both_halves li 0.855 1.96 1.185 2.13
+both_halves li 0.935 1.55 1.105 2.13
+rect li 0.105 1.55 1.105 1.72
+rect li 0.105 0.095 0.275 1.72
+rect li 3.395 1.55 4.395 1.72
+rect li 4.225 0.095 4.395 1.72
+rect li 0.105 0.36 1.02 0.53
+rect li 4.045 0.36 4.395 0.53
+both_halves li 0.855 3.15 1.185 3.32
+both_halves li 0.245 3.82 0.415 4.15
 
-# match device from ml to vg
-device xnm nfet_01v8 0.42 0.5 1 2.74 4.53
-rect poly 2.605 3.71 2.875 4.32
-rect pc 2.655 3.79 2.825 3.96
-rect li 2.655 3.71 2.825 4.04
-rect li 2.26 4.53 2.43 6.03
-rect mcon 2.26 5.86 2.43 6.03
-rect m1 2.20 5.83 2.49 6.06
-rect li 3.05 4.53 3.22 5.565
-rect mcon 3.05 5.395 3.22 5.565
-# the vg track is too narrow to enclose its mcon, so the pad reaches down
-# towards wl rather than up towards ml
-rect m1 2.99 5.365 3.28 5.595
+# bit line contacts
+both_halves li 1.84 1.88 2.01 2.21
+both_halves li 0.445 0.995 0.615 1.325
 
-# wells and taps
-rect nwell 0 0 $cell(width) 2.01
-rect nsd 0.20 0.18 5.28 0.47
-rect nsc 0.32 0.24 5.16 0.41
-rect li 0.24 0.24 5.24 0.41
-rect mcon 0.40 0.24 5.08 0.41
-rect psd 3.06 3.64 3.41 4.05
-rect psc 3.12 3.76 3.29 3.93
-rect li 3.095 3.68 3.29 4.01
+# search line contacts
+both_halves li 1.455 3.89 1.785 4.06
 
-# tracks and lines
-foreach net {vdd pre vss wl vg ml} {
+# g route
+rect li 2.165 2.32 2.335 4.14
+rect li 1.21 0.28 1.38 1.04
+rect li 1.21 0.87 2.335 1.04
+
+# word line, pre, vg and ml contacts
+rect li 1.385 1.225 1.715 1.395
+rect li 2.97 1.225 3.30 1.395
+rect li 0.855 0.765 1.025 1.095
+rect li 2.56 0.215 2.73 1.30
+
+# rails and tracks
+foreach net {vss vg pre wl ml vdd} {
     rect m1 0 $cell($net,y0) $cell(width) $cell($net,y1)
 }
-foreach net {blz blz_n sl slb blo_n blo} {
+
+# vss
+square mcon 0.19 0.18 0.17
+rect m1 0.075 0 0.335 0.325
+square mcon 4.31 0.18 0.17
+rect m1 4.165 0 4.425 0.325
+
+# vdd
+both_halves_square mcon 1.02 3.235 0.17
+both_halves m1 0.215 3.12 1.165 3.35
+both_halves m1 0.215 3.12 0.445 $cell(vdd,y0)
+both_halves_square mcon 0.33 3.985 0.17
+
+# pre
+square mcon 0.94 0.875 0.17
+rect m1 0.795 0.76 1.085 0.99
+
+# wl
+square mcon 1.55 1.31 0.17
+rect m1 1.405 1.195 1.695 $cell(wl,y1)
+square mcon 3.135 1.31 0.17
+rect m1 2.99 1.195 3.28 $cell(wl,y1)
+
+# vg and ml
+# both match device contacts jump on metal2 between the inner bit lines to
+# tracks above the pull-downs, which leaves pre alone at the bottom
+square mcon 1.855 0.535 0.17
+rect m1 1.71 0.42 2.11 0.65
+via1_at 1.95 0.535
+vwire m2 1.95 0.535 2.94
+via1_at 1.95 2.94
+square mcon 2.645 1.215 0.17
+rect m1 2.39 1.085 2.79 1.345
+via1_at 2.55 1.215
+vwire m2 2.55 1.215 2.48
+via1_at 2.55 2.48
+
+# bit lines
+both_halves_square mcon 0.53 1.215 0.17
+via1_at 0.53 1.215
+via1_at [mirror_x 0.53] 1.215
+both_halves_square mcon 1.925 2.045 0.17
+rect m1 1.44 1.915 2.07 2.175
+rect m1 2.43 1.915 3.06 2.175
+via1_at 1.60 2.045
+via1_at 2.90 2.045
+
+# search lines
+both_halves_square mcon 1.62 3.975 0.17
+both_halves m1 0.99 3.86 1.765 4.09
+via1_at 1.15 3.96
+via1_at [mirror_x 1.15] 3.96
+via2_at 1.15 3.96
+via2_at [mirror_x 1.15] 3.96
+
+# bit and search lines
+foreach net {blz blz_n blo blo_n sl slb} {
     rect $cell($net,layer) $cell($net,x0) 0 $cell($net,x1) $cell(height)
 }
 
-# flatten so that tcam_cell.mag needs no generated subcells
-# DRC work still queued on the drawing cells is finished before they are
-# deleted, because a later drc catchup crashes Magic 8.3 otherwise.
-set generated [cellname list children tcam_cell_raw]
-select top cell
-flatten tcam_cell
-drc catchup
-load tcam_cell -silent
-cellname delete tcam_cell_raw
-foreach name $generated {
-    cellname delete $name
-}
+paint_flatten tcam_cell_raw tcam_cell
+
+# the match gate contact is narrowed to one cut, clear of the ml riser
+area 2.0 0.80 2.5 1.10
+erase pc
+erase li
+rect poly 2.0 0.785 2.5 1.095
+rect pc 2.165 0.845 2.335 1.015
+rect li 2.165 0.765 2.335 1.095
+rect li 1.21 0.87 2.335 1.04
 
 # ports
 set index 0
 foreach net {wl blz blz_n blo blo_n sl slb pre ml vg vdd vss} {
     incr index
     if {[info exists cell($net,y0)]} {
+        set layer m1
         area 0 $cell($net,y0) $cell(width) $cell($net,y1)
-        label $net c metal1
     } else {
+        set layer $cell($net,layer)
         area $cell($net,x0) 0 $cell($net,x1) $cell(height)
-        label $net c $cell($net,layer)
     }
+    label $net c $layer
     port make $index
 }
 
 area 0 0 $cell(width) $cell(height)
-save tcam_cell
-gds write tcam_cell.gds
-snap $old_snap
-units $old_units
-cd $cwd
+paint_end tcam_cell
 
 if {![info exists segment_build]} {
     quit -noprompt

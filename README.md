@@ -55,40 +55,84 @@ memory (CAM) circuits and architectures: a tutorial and survey", section on low-
 ## Layout
 
 ml_segment is drawn in Magic by layout/ml_segment.tcl, which places the kit's device generators and wires them, and
-which draws tcam_cell first from layout/tcam_cell.tcl. `make layout` writes both to build/layout/. The four cells
-abut in one orientation. Each cell carries six horizontal metal1 tracks (vddc, pre, vss, wl, vg and ml), four
-vertical metal2 bit lines (blz, blz_n, blo_n, blo) and two vertical metal3 search lines (sl, slb), which sit 0.5 um to
-the side of the bit lines so that a falling search line does not pull a bit line down. The periphery sits to the left of cell 0 on its own nwell
-(vdd), 1.27 um clear of the cells' nwell (vddc). The seven keeper legs stand in one row in one orientation, interleaved
-as bits 2 1 2 0 2 1 2 so that every weight is centred on the middle leg, with the feedback pfet at the cell end. pre
-runs as one minimum-width metal1 track through the periphery and the cells, and carries only the gates of the four
-g resets and the local pre_n inverter.
+which draws tcam_cell first from layout/tcam_cell.tcl. Both scripts paint with the procedures of layout/paint.tcl.
+`make layout` writes both to build/layout/, and then layout/ml_tile.tcl draws ml_tile, three rows of two segments at
+the array's pitch, with the middle row flipped. The array places rows mirrored, so every row edge is a static rail
+shared with the neighbour: vss at the lower edge and vddc at the upper one.
+
+The cell is 4.5 by 4.4 um. From the vss rail upwards it holds the match device and the g reset, the pre track alone,
+the word line, the two pull-down strips (z_n, pull-down, vss, pull-down, z, access device, bit line, with the second
+access device on a leg below the z_n end), the ml and vg tracks, the cells' nwell from 2.8 um, the two pull-up strips,
+the compare pair in a band of its own and the vddc rail. Each inverter's nfet and pfet share one straight poly. Four
+vertical metal2 bit lines (blz_n, blz, blo, blo_n) and two vertical metal3 search lines (sl, slb) cross the cell.
+
+The periphery sits to the left of cell 0 and is 7.87 um long. Its own nwell (vdd) keeps 1.27 um from the cells'
+nwell (vddc) on both sides, so that segments abut in a row. The keeper legs stand in two strips that share their vdd
+diffusions, each strip ended by a dummy leg on vdd:
+
+| Strip | Legs, left to right (L: vdd on the left, R: vdd on the right) |
+|---|---|
+| upper | dummy, xk2a L, xk1a R, xk0 L, xk2b R, dummy |
+| lower | dummy, xk2c L, xkd R, xk1b L, xk2d R, dummy |
+
+Every weight has as many legs of one orientation as of the other, xkd being the partner of the single bit-0 leg, and
+every weight is centred on the middle of the strips. The footer sits beside cell 0, with the sense inverter, the
+local pre_n inverter and the precharge pfet below the legs. wl, pre, vss and vddc run through the periphery to both
+ends of the segment, and ml and vg end 0.07 um inside its right end. The keeper code lines ken_n0 to ken_n2 and the
+periphery supply vdd run vertically on metal3 across the segment's full height, so that the rows of a segment column
+share them.
 
 ![ml_segment as drawn](doc/ml_segment_layout.png)
 
-doc/ml_segment_layout.png is written by `make layout-png` (doc/plot_layout.py, KLayout's Python module).
+![ml_tile, three rows by two segments](doc/ml_tile_layout.png)
+
+Both pictures are written by `make layout-png` (doc/plot_layout.py, KLayout's Python module).
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
-| tcam_cell | 5.48 x 6.13 | 33.59 | 14.1 |
-| ml_segment | 33.93 x 6.13 | 207.99 | 73.7 |
+| tcam_cell | 4.5 x 4.4 | 19.80 | 12.4 |
+| ml_segment | 25.94 x 4.4 | 114.14 | 66.8 |
+| ml_tile | 51.88 x 13.2 | 684.82 | 389.6 |
 
-Area and wiring capacitance are the figures that `signoff run signoff/ml_segment.toml` reports (ml_segment.area_um2,
-ml_segment.wiring_fF). The extracted capacitance of the segment's nets, summed from build/extracted/ml_segment.spice,
-against the estimates of the schematic that it replaces:
+Area and wiring capacitance are the figures that `signoff run signoff/ml_segment.toml` reports (CELL.area_um2,
+CELL.wiring_fF). signoff checks DRC and LVS of all three, and the benches simulate the segment extracted alone. The
+extracted capacitance of the segment's nets, summed over every capacitor on the net in build/extracted/ml_segment.spice,
+against the first drawing:
 
-| Net | Schematic estimate | Extracted, one segment (fF) |
+| Net | First drawing, 33.93 x 6.13 um (fF) | Compact drawing (fF) |
 |---|---|---|
-| pre | 4.2 fF, 28 um at 0.15 fF/um, a quarter of a 112 um row | 6.62 |
-| ml | 6 fF | 6.68 |
-| vg | 3 fF | 6.16 |
-| pre_n | 1 fF | 0.70 |
-| sl, slb, one row | 0.78 fF, a share of 14 fF a column | 1.07 |
-| wl | 4.25 fF, a quarter of 17 fF a row | 6.90 |
+| pre | 6.62 | 6.56 |
+| ml | 6.68 | 9.36 |
+| vg | 6.16 | 7.98 |
+| pre_n | 0.70 | 1.24 |
+| miss | 2.00 | 1.63 |
+| sl, slb, one row | 1.07 | 1.05 |
+| wl | 6.90 | 9.39 |
 
-Every bench simulates the extracted segment (capacitance only). The wire estimates that remain in the other blocks and
-in tcam/netlist.py cover only the wire outside the segment, for an array of abutted rows 6.13 um high with the
-segments 35.2 um apart, and each says so beside its value.
+The compact cell is not lighter where the energy needs it. ml and vg run side by side above the pull-down strips and
+reach the match device through metal2 jumpers beside the inner bit lines, so the cell puts 1.67 fF on ml (0.51 fF of
+it to vg) against 1.09 fF in the first cell, and pre keeps about the same capacitance over a shorter track
+(0.255 fF/um against 0.21). doc/energy_attempts.rst gives the effect on the search energy.
+
+The extraction of ml_tile (`signoff extract signoff/ml_segment.toml ml_tile`) was read once for the largest
+capacitors between a net of the middle row and a net of a neighbouring row:
+
+| Nets (middle row, row across the vss edge) | Coupling (fF) |
+|---|---|
+| miss of each segment | 0.288 |
+| wl, over both segments | 0.159 |
+| pre, over both segments | 0.152 |
+| vg of each segment | 0.099 |
+| ml of each segment | 0.084 |
+
+Across the vddc edge the largest is 0.041 fF (wl, over both segments), and nothing across the boundary between the two segments couples more
+than 0.01 fF. The miss and wl figures are above the 0.1 fF that the layout must keep. miss runs on local interconnect
+along the vss edge between the sense pfet and the sense nfet, 0.17 um from the mirrored row's miss. pre is one net in
+the array, so its coupling to the next row's pre does not disturb it. A rerouted miss is described in
+doc/design_failures.rst and is not in the layout.
+
+The wire estimates that remain in the other blocks and in tcam/netlist.py cover only the wire outside the segment, for
+an array of mirrored rows 4.4 um high with the segments abutted at 25.94 um, and each says so beside its value.
 
 ## Results
 
@@ -262,8 +306,11 @@ make test
 ```
 
 `make sim CORNER=tt VDD=1.8 TEMP=27` runs the whole bank on transistors at one corner (VDD and TEMP default to the
-corner's own values) and prints every figure. `signoff sim` exits non-zero when any row at that corner is missed, so
-make then ends with Error 1 after the figures. `make test` builds the logic for the co-simulation and the layout,
+corner's own values) and prints every figure. `signoff sim` judges every row of the bank at the corner that it runs,
+also a row that the specification gives at another corner, and exits non-zero when one is missed. make therefore ends
+with Error 1 after the figures even when the design meets its rows: at tt output_hold_ss is printed as missed (its
+limit belongs to ss), and at ss and ff search energy is (its limit belongs to tt). `signoff run`, as `make test` calls it, judges each row only at
+its own corners. `make test` builds the logic for the co-simulation and the layout,
 checks the generated netlists, runs the unit tests, runs `signoff run` on signoff/ml_segment.toml (DRC, LVS and
 extraction of the drawn segment, the segment bench and the planted layout fault) and on signoff/tcam.toml (the bank,
 critical_row, cell, model, logic and flow benches and the planted circuit and logic faults), and prints
