@@ -141,9 +141,10 @@ each figure tagged as model, schematic or extracted and naming its run. `make da
 `make test`.
 
 The figures below come from the drawn segment, extracted (capacitance only), with the other blocks on the schematic
-with junction areas and estimated wire loads outside the segment. They are from `signoff sim signoff/tcam.toml BENCH
---corner C` and `signoff sim signoff/ml_segment.toml segment --corner C` runs of the final design on 2026-12-21, and
-the whole CI run of the same day gave the same figures.
+with junction areas and estimated wire loads outside the segment. The bank rows are from the whole CI run of
+2026-12-22 on the compact segment (two cores). The critical_row, cell, model, logic and flow rows are from runs of
+2026-12-21 on the first drawing, and the whole CI run of 2026-12-22 judged them again on the compact segment (its
+figures are in the datasheet).
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,580
 MOSFETs with tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
 half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1, T
@@ -157,9 +158,9 @@ word_sense, which the deck includes from their schematics as its fixtures. The c
 |---|---|---|---|---|
 | Match flags correct of 512, within 20% of vdd of the rail (bank) | 512 | 512 | 512 | 512 |
 | Words read back of 16 (bank) | 16 | 16 | 16 | 16 |
-| Search time, ns (bank) | at most 4 | 2.50 | 3.72 | 1.92 |
-| Search energy, fJ/bit/search (bank) | at most 40 at tt | 40.9, not met | 31.9 | 58.2 |
-| All-match droop after trim, mV (bank) | at most 300 at ff | 104.3 | 72.0 | 128.0 |
+| Search time, ns (bank) | at most 4 | 2.42 | 3.60 | 1.88 |
+| Search energy, fJ/bit/search (bank) | at most 40 at tt | 40.4, not met | 31.6 | 57.7 |
+| All-match droop after trim, mV (bank) | at most 300 at ff | 88.6 | 64.2 | 107.8 |
 | Sense errors after the segment's own trim (segment) | 0 | 0 | 0 | 0 |
 | Sense errors after trim, 40 mismatch samples (critical_row) | 0 at ss and ff | | 0 | 0 |
 | Sense errors at the default code, 40 samples (critical_row) | printed | | 0 | 0 |
@@ -167,14 +168,14 @@ word_sense, which the deck includes from their schematics as its fixtures. The c
 | Stage-2 one-bit-mismatch search time at each sample's trimmed code, eval to flag, worst of 40 samples, ns (critical_row) | at most 4 at ss and ff | | 3.75 | 1.93 |
 | Standby leakage per cell, nA (cell) | at most 1 at ff (stretch) | 0.033 | 0.026 | 0.200 |
 | Trimmed code, window (bank) | | 1, 0 to 3 | 1, 0 to 2 | 1, 0 to 3 |
-| Stage margin, T's miss to eval2, ns (bank) | at least 0.2 | 0.43 | 0.60 | 0.33 |
-| Rising-edge gap, pre low to the first search line, ns (bank) | positive | 0.23 | 0.40 | 0.16 |
-| Falling-edge gap, ns (bank) | positive | 0.51 | 0.81 | 0.38 |
-| Read margin to the falling edge, ns (bank) | positive | 3.74 | 3.07 | 4.04 |
-| Lowest bit line over the 32 searches, mV (bank) | at least 1500 | 1733 | 1560 | 1908 |
-| Flags settled after the rising edge, ns (bank) | at most 4.6 | 3.00 | 4.43 | 2.33 |
-| Read data settled after the rising edge, ns (bank) | at most 2.5 | 1.26 | 1.93 | 0.96 |
-| Flags and read data held after the falling edge, ns (bank) | at least 1.1, 2.4 at ss | 1.67 | 2.52 | 1.28 |
+| Stage margin, T's miss to eval2, ns (bank) | at least 0.2 | 0.40 | 0.52 | 0.29 |
+| Rising-edge gap, pre low to the first search line, ns (bank) | positive | 0.22 | 0.40 | 0.15 |
+| Falling-edge gap, ns (bank) | positive | 0.56 | 0.90 | 0.40 |
+| Read margin to the falling edge, ns (bank) | positive | 3.78 | 3.14 | 4.08 |
+| Lowest bit line over the 32 searches, mV (bank) | at least 1500 | 1699 | 1529 | 1869 |
+| Flags settled after the rising edge, ns (bank) | at most 4.6 | 2.92 | 4.31 | 2.28 |
+| Read data settled after the rising edge, ns (bank) | at most 2.5 | 1.22 | 1.86 | 0.92 |
+| Flags and read data held after the falling edge, ns (bank) | at least 1.1, 2.4 at ss | 1.63 | 2.48 | 1.25 |
 | Model against transistors, worst single-mismatch delay error, % (model) | at most 15 | 2.36 | 10.80 | 6.04 |
 | Failures of the logic bench, unknown outputs of the reset test (logic) | 0 at tt | 0, 0 | | |
 | Setup and hold slack of tcam_ctrl after the flow, worst of slow and fast, ns; routing violations (flow) | at least 0; 0 | 0.230, 0.156; 0 | | |
@@ -182,11 +183,10 @@ word_sense, which the deck includes from their schematics as its fixtures. The c
 The model row sets the model against one word on transistors with the extracted segment. The logic row is the RTL
 against a behavioural bank, and the flow row the routed layout of tcam_ctrl with its extracted parasitics.
 
-The energy row is not met: 40.9 fJ/bit at tt against 40. It stays on the pending list with this figure, and the four
-attempts, the analysis and the levers left untried are recorded under Search energy attempts in doc/. The stretch row
-eval_tt is lost too, 2.22 ns against 2, because a stage-2 mismatch waits for T, whose discharge slowed with the
-extracted match line (it was 1.91 ns on the schematic). Both stood at 35.1 fJ/bit and 1.91 ns on the schematic with
-estimated wire loads.
+The energy row is not met: 40.4 fJ/bit at tt against 40, with the compact drawing. It stays on the pending list with
+this figure, and the five attempts, the analysis and the levers left untried are recorded under Search energy attempts
+in doc/. The stretch row eval_tt was lost with the first drawing, 2.22 ns against 2, because a stage-2 mismatch waits
+for T, whose discharge slowed with the extracted match line (it was 1.91 ns on the schematic).
 
 In critical_row (plain runs) the single-mismatch evaluation in segment 0 is 0.86, 1.18 and 0.70 ns at tt, ss and ff,
 R0 holds at code 7, R1 discharges at code 0 and still matches at code 7 at every corner, and the stage margin is 0.45,
@@ -243,17 +243,19 @@ mismatch models, each taken as normal, and lies below 1e-100 at every corner (mo
 
 Search energy per search at tt, by supply group of the bank bench (bank, tt, extracted segment):
 
-| Group | Plan (pJ) | Schematic (pJ) | Extracted (pJ) |
-|---|---|---|---|
-| phase distribution, replicas and latch clocks (phase_driver) | 3.25 | 3.17 | 3.83 |
-| search lines, their drivers and the g nodes of mismatching cells (sl_driver) | 2.45 | 2.38 | 2.82 |
-| match lines, keepers, sense inverters, local pre_n inverters and footer nodes (ml_segment, T) | 2.5 | 2.33 | 2.64 |
-| word sense and stage timer with stage gates | 1.33 | 0.97 | 1.06 |
-| code driver, word lines, bit lines, input latches, SRAM halves | 0.12 | 0.13 | 0.13 |
-| total | 9.65 | 8.98 (35.1 fJ/bit) | 10.47 (40.9 fJ/bit) |
+| Group | Plan (pJ) | Schematic (pJ) | First drawing (pJ) | Budget for the compact drawing (pJ) | Compact drawing (pJ) |
+|---|---|---|---|---|---|
+| phase distribution, replicas and latch clocks (phase_driver) | 3.25 | 3.17 | 3.83 | 3.40 | 3.55 |
+| search lines, their drivers and the g nodes of mismatching cells (sl_driver) | 2.45 | 2.38 | 2.82 | 2.55 | 2.92 |
+| match lines, keepers, sense inverters, local pre_n inverters and footer nodes (ml_segment, T) | 2.5 | 2.33 | 2.64 | 2.50 | 2.77 |
+| word sense and stage timer with stage gates | 1.33 | 0.97 | 1.06 | 1.00 | 0.98 |
+| code driver, word lines, bit lines, input latches, SRAM halves | 0.12 | 0.13 | 0.13 | 0.13 | 0.14 |
+| total | 9.65 | 8.98 (35.1 fJ/bit) | 10.47 (40.9 fJ/bit) | 9.58 (37.4 fJ/bit) | 10.35 (40.4 fJ/bit) |
 
-pre's track in the drawn segment (6.62 fF a segment, 0.2 fF/um) and the search lines (1.07 fF a row) are heavier than
-their estimates (0.15 fF/um and 0.78 fF a row), which accounts for most of the rise.
+The compact drawing includes the trimmed pre buffers and the word-line latches clocked only before an access. Its pre
+track (6.56 fF a segment) is no lighter than the first drawing's (6.62 fF), and its match line and footer node are
+heavier (9.36 and 7.98 fF against 6.68 and 6.16 fF), so only the word-sense group met its budget. The search lines
+extract to 1.05 fF a row against the 0.8 fF of the budget.
 
 ## Run cost
 
