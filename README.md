@@ -195,8 +195,9 @@ the flag at the trimmed code. Over the 40 mismatch samples at each of ss and ff 
 0, its upper edge at 2 (ss) or at 2 or 3 (ff), the trimmed code is 1, and the stage margin is at least 0.36 ns. Every
 flag of those samples lies within 2% of vdd of its rail at the falling edge, at the trimmed and at the default code,
 and the stage-2 search time is at most 3.75 ns at ss and 1.93 ns at ff (critical_row runs of 2026-12-21). The segment
-bench finds the window 0 to 3 and code 1 at every corner, with a droop of 6.1, 9.2 and 5.4 mV and a slowest one-bit
-discharge of 2.07, 2.60 and 1.83 ns (the latter includes its 1.2 ns wait for eval2). The crossings (slow and cold,
+bench finds the window 0 to 3 and code 1 at every corner, with a droop of 34.1, 40.5 and 28.7 mV and a slowest
+one-bit discharge of 2.00, 2.46 and 1.79 ns on the compact segment (the latter includes its 1.2 ns wait for eval2).
+Its droop was 6.1, 9.2 and 5.4 mV on the first drawing, and the cause of the rise was not traced. The crossings (slow and cold,
 fast and hot at 1.62 V, sf, fs, and the passives against the transistors) are recorded in doc/crossings.rst.
 
 The model (tcam/model.py) follows a segment's match line with C(V) dV/dt = I_keeper(code, V, miss) -
