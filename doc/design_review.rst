@@ -286,7 +286,8 @@ First release
        sample's own trimmed code, held by an own row. The faster match line of the compact cell is the fix for its
        margin.
      - row search_time_trimmed (40 samples at ss and at ff). Every sample trimmed to code 1, and the worst was
-       3.75 ns at ss and 1.93 ns at ff (critical_row runs of 2026-12-21).
+       3.75 ns at ss and 1.93 ns at ff on the first drawing (critical_row runs of 2026-12-21), and 3.59 ns and
+       1.86 ns on the compact segment (CI run of 2026-12-22).
    * - L4
      - The logic's hold is timed at the fast and cold library, but the bank's output hold was measured only at ff and
        85 C, where it held 1.28 ns against 1.1 ns assumed.

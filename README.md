@@ -142,9 +142,12 @@ each figure tagged as model, schematic or extracted and naming its run. `make da
 
 The figures below come from the drawn segment, extracted (capacitance only), with the other blocks on the schematic
 with junction areas and estimated wire loads outside the segment. The bank rows are from the whole CI run of
-2026-12-22 on the compact segment (two cores). The critical_row, cell, model, logic and flow rows are from runs of
-2026-12-21 on the first drawing, and the whole CI run of 2026-12-22 judged them again on the compact segment (its
-figures are in the datasheet).
+2026-12-22 on the compact segment (two cores), and so are the critical_row rows that CI holds and the model row.
+The single-mismatch evaluation at ss and ff comes from `make crossings` of the same day (its ss corner and its
+ff_passives_high, which gives the figures of ff because the extracted capacitors do not scale). The
+cell, logic and flow rows, and the plain critical_row figures in the paragraph below, are from runs of 2026-12-21 on
+the first drawing; the CI run of 2026-12-22 judged those rows again on the compact segment and met them (its figures
+are in the datasheet).
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,580
 MOSFETs with tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
 half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1, T
@@ -164,8 +167,8 @@ word_sense, which the deck includes from their schematics as its fixtures. The c
 | Sense errors after the segment's own trim (segment) | 0 | 0 | 0 | 0 |
 | Sense errors after trim, 40 mismatch samples (critical_row) | 0 at ss and ff | | 0 | 0 |
 | Sense errors at the default code, 40 samples (critical_row) | printed | | 0 | 0 |
-| Single-mismatch evaluation, slower of segment 0 and segment 3, ns (critical_row) | at most 2 at tt (stretch) | 2.22, not met | 3.34 | 1.71 |
-| Stage-2 one-bit-mismatch search time at each sample's trimmed code, eval to flag, worst of 40 samples, ns (critical_row) | at most 4 at ss and ff | | 3.75 | 1.93 |
+| Single-mismatch evaluation, slower of segment 0 and segment 3, ns (critical_row) | at most 2 at tt (stretch) | 2.17, not met | 3.24 | 1.67 |
+| Stage-2 one-bit-mismatch search time at each sample's trimmed code, eval to flag, worst of 40 samples, ns (critical_row) | at most 4 at ss and ff | | 3.59 | 1.86 |
 | Standby leakage per cell, nA (cell) | at most 1 at ff (stretch) | 0.033 | 0.026 | 0.200 |
 | Trimmed code, window (bank) | | 1, 0 to 3 | 1, 0 to 2 | 1, 0 to 3 |
 | Stage margin, T's miss to eval2, ns (bank) | at least 0.2 | 0.40 | 0.52 | 0.29 |
@@ -176,7 +179,7 @@ word_sense, which the deck includes from their schematics as its fixtures. The c
 | Flags settled after the rising edge, ns (bank) | at most 4.6 | 2.92 | 4.31 | 2.28 |
 | Read data settled after the rising edge, ns (bank) | at most 2.5 | 1.22 | 1.86 | 0.92 |
 | Flags and read data held after the falling edge, ns (bank) | at least 1.1, 2.4 at ss | 1.63 | 2.48 | 1.25 |
-| Model against transistors, worst single-mismatch delay error, % (model) | at most 15 | 2.36 | 10.80 | 6.04 |
+| Model against transistors, worst single-mismatch delay error, % (model) | at most 15 | 3.84 | 12.9 | 3.87 |
 | Failures of the logic bench, unknown outputs of the reset test (logic) | 0 at tt | 0, 0 | | |
 | Setup and hold slack of tcam_ctrl after the flow, worst of slow and fast, ns; routing violations (flow) | at least 0; 0 | 0.230, 0.156; 0 | | |
 
@@ -185,7 +188,7 @@ against a behavioural bank, and the flow row the routed layout of tcam_ctrl with
 
 The energy row is not met: 40.4 fJ/bit at tt against 40, with the compact drawing. It stays on the pending list with
 this figure, and the five attempts, the analysis and the levers left untried are recorded under Search energy attempts
-in doc/. The stretch row eval_tt was lost with the first drawing, 2.22 ns against 2, because a stage-2 mismatch waits
+in doc/. The stretch row eval_tt is 2.17 ns against 2 on the compact segment (2.22 ns on the first drawing), because a stage-2 mismatch waits
 for T, whose discharge slowed with the extracted match line (it was 1.91 ns on the schematic).
 
 In critical_row (plain runs) the single-mismatch evaluation in segment 0 is 0.86, 1.18 and 0.70 ns at tt, ss and ff,
@@ -290,7 +293,10 @@ Where the time goes and every lever tried, with its figures, are in [doc/run_cos
 The whole CI run on two cores of 2026-12-22 (`taskset -c 0,1 bash .ci/run` on a clean clone of 874906b with an empty
 HOME, on the later machine, nothing else running) exited 0 in 77 minutes, with 152.5 CPU-minutes and 11.5 GB peak in
 use: ml_segment SIGNOFF PASS, tcam SIGNOFF OPEN with only the energy row pending, the three planted faults caught, and
-every figure of the datasheet equal to the committed one (the CI run of 46fa156). On the earlier machine, where the
+every figure of the datasheet equal to the committed one (the CI run of 46fa156). With the compact segment, the
+whole CI run on two cores of 2026-12-22 (a clean clone of d11b1ff, an empty HOME, `taskset -c 0,1`, with other
+simulations on the other cores) exited 0 in 89 minutes with 17.4 GB peak in use on the machine, the same verdicts and
+the same pending row. On the earlier machine, where the
 bank takes 61 to 62 CPU-minutes a corner, the whole run on two cores was stopped at 120 minutes with about 30
 CPU-minutes left, and would take about 145: a two-core design machine as slow as that one does not sign off within
 CI's time. Both runs, with every lever tried on the bank and critical_row, are in doc/run_cost.rst.
