@@ -254,3 +254,9 @@ side by side above the pull-down strips and the match device reaches them throug
 lines. Two other track orders were tried on the cell: ml at the bottom gave ml 1.01 fF and pre 1.71 fF, ml at the top
 gave ml 1.84 fF. pre was kept light, so the segment's ml rose from 6.68 to 9.36 fF and vg from 6.16 to 7.98 fF, and
 the search energy did not fall as the plan expected (doc/energy_attempts.rst, attempt 5).
+
+Contact pads without enclosure
+------------------------------
+
+The first version of the shared painting procedures drew the metal1 pad of an mcon 0.17 um wide, the cut's own width,
+so every pad failed met1.4 (0.03 um of enclosure on every side). The pad is now 0.23 by 0.29 um.

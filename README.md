@@ -96,8 +96,8 @@ Both pictures are written by `make layout-png` (doc/plot_layout.py, KLayout's Py
 
 Area and wiring capacitance are the figures that `signoff run signoff/ml_segment.toml` reports (CELL.area_um2,
 CELL.wiring_fF). signoff checks DRC and LVS of all three, and the benches simulate the segment extracted alone. The
-extracted capacitance of the segment's nets, summed over every capacitor on the net in build/extracted/ml_segment.spice,
-against the first drawing:
+extracted capacitance of the segment's nets, summed over every capacitor on the net in build/extracted/ml_segment.spice
+(`signoff extract` of 2026-12-22 for the compact drawing, of 2026-12-21 for the first), against the first drawing:
 
 | Net | First drawing, 33.93 x 6.13 um (fF) | Compact drawing (fF) |
 |---|---|---|
