@@ -39,27 +39,27 @@ proc hwire {layer y x0 x1 {width 0.14}} {
     rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
 }
 
-# a local-interconnect contact (ndc, pdc, pc, nsc or psc) with its li pad
-# the li pad is 0.17 um wide and reaches 0.08 um beyond the contact along
-# the given direction (v or h), as li.5 asks of one pair of sides
-proc contact {type x y {along v}} {
-    square $type $x $y 0.17
+# a cut with its pad, the pad's long side along the given direction (v or h)
+proc cut_with_pad {cut pad x y half_across half_along along} {
+    square $cut $x $y 0.17
     if {$along eq "v"} {
-        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+        rect $pad [expr {$x - $half_across}] [expr {$y - $half_along}] [expr {$x + $half_across}] [expr {$y + $half_along}]
     } else {
-        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+        rect $pad [expr {$x - $half_along}] [expr {$y - $half_across}] [expr {$x + $half_along}] [expr {$y + $half_across}]
     }
 }
 
-# mcon with its metal1 pad, the pad's long side along the given direction
+# a local-interconnect contact (ndc, pdc, pc, nsc or psc) with its li pad
+# the li pad is 0.17 um wide and reaches 0.08 um beyond the contact along
+# the given direction, as li.5 asks of one pair of sides
+proc contact {type x y {along v}} {
+    cut_with_pad $type li $x $y 0.085 0.165 $along
+}
+
+# mcon with its metal1 pad
 # metal1 encloses mcon by 0.03 um on every side and by 0.06 um on the long one
 proc mcon_at {x y {along v}} {
-    square mcon $x $y 0.17
-    if {$along eq "v"} {
-        rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    } else {
-        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    }
+    cut_with_pad mcon m1 $x $y 0.115 0.145 $along
 }
 
 # via1 with its pads, metal2 running along the given direction (v or h) and
