@@ -296,7 +296,9 @@ use: ml_segment SIGNOFF PASS, tcam SIGNOFF OPEN with only the energy row pending
 every figure of the datasheet equal to the committed one (the CI run of 46fa156). With the compact segment, the
 whole CI run on two cores of 2026-12-22 (a clean clone of d11b1ff, an empty HOME, `taskset -c 0,1`, with other
 simulations on the other cores) exited 0 in 89 minutes with 17.4 GB peak in use on the machine, the same verdicts and
-the same pending row. On the earlier machine, where the
+the same pending row. In that run the bank took 34.6, 34.9 and 41.3 CPU-minutes at tt, ss and ff (its bank_run_s
+figures), the other benches were not timed one by one, and the table above keeps the figures of the first drawing.
+On the earlier machine, where the
 bank takes 61 to 62 CPU-minutes a corner, the whole run on two cores was stopped at 120 minutes with about 30
 CPU-minutes left, and would take about 145: a two-core design machine as slow as that one does not sign off within
 CI's time. Both runs, with every lever tried on the bank and critical_row, are in doc/run_cost.rst.
