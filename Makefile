@@ -32,7 +32,7 @@ LEVELS := cells/tcam_row.sp cells/tcam_array.sp cells/tcam_bank.sp benches/bank_
 LAYOUT := build/layout/ml_segment.gds
 TILE := build/layout/ml_tile.gds
 
-.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell model crossings output-window logic flow unit test datasheet clean
+.PHONY: all build levels check-levels layout drc lvs pex segment layout-png sim mc cell latch-hold model crossings output-window logic flow unit test datasheet clean
 
 all: build
 
@@ -81,6 +81,9 @@ mc: build
 
 cell:
 	signoff sim $(CONFIG) cell --corner $(CORNER) --out build/signoff/cell-$(CORNER)
+
+latch-hold:
+	signoff sim $(CONFIG) latch_hold --corner $(CORNER) --out build/signoff/latch-hold-$(CORNER)
 
 model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)

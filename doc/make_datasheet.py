@@ -31,6 +31,7 @@ SOURCE = {
     "bank": "extracted",
     "critical_row": "extracted",
     "cell": "extracted",
+    "latch_hold": "schematic",
     "segment": "extracted",
     "model": "model",
     "logic": "model",
