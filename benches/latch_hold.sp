@@ -28,12 +28,12 @@ r_eval low_src eval 1k
 r_eval_wl low_src eval_wl 1k
 r_bl_pre_n low_src bl_pre_n 1k
 
-xl_wd_z wd_z write_pre write_pre_n wd_z_l column_supply 0 input_latch
-xl_wd_o wd_o write_pre write_pre_n wd_o_l column_supply 0 input_latch
+xl_wd_z wd_z write_pre write_pre_n wd_z_l column_supply 0 input_latch_static
+xl_wd_o wd_o write_pre write_pre_n wd_o_l column_supply 0 input_latch_static
 xbl blz blz_n blo blo_n wd_z_l wd_o_l we eval bl_pre_n rd_z rd_o column_supply 0 bl_column
-xl_wl_in wl_in wl_latch_pre wl_latch_pre_n wl_in_l word_supply 0 input_latch
+xl_wl_in wl_in wl_latch_pre wl_latch_pre_n wl_in_l word_supply 0 input_latch_static
 xwl wl_in_l eval_wl wl word_supply 0 wl_driver
-xl_wl_idle wl_idle wl_latch_pre wl_latch_pre_n wl_idle_l word_idle_supply 0 input_latch
+xl_wl_idle wl_idle wl_latch_pre wl_latch_pre_n wl_idle_l word_idle_supply 0 input_latch_static
 xwl_idle wl_idle_l eval_wl wl_idle_line word_idle_supply 0 wl_driver
 
 * bit lines, word lines and read outputs

@@ -115,12 +115,12 @@ def bank():
     latched = [*(f"key{k}" for k in range(WIDTH)), *(f"care{k}" for k in range(WIDTH)), "we", "access", "cal"]
     for net in latched:
         out.append(f"xl_{net} {net} pre latch_pre_n {net}_l vdd_periph vss input_latch")
-    out += ["", "* word-line latches, open only in the precharge before a read or write"]
+    out += ["", "* word-line latches, open only in the precharge before a read or write, static between accesses"]
     for net in (f"wl_in{r}" for r in range(WORD_LINES)):
-        out.append(f"xl_{net} {net} wl_latch_pre wl_latch_pre_n {net}_l vdd_periph vss input_latch")
-    out += ["", "* write-data latches, open only in the precharge before a write"]
+        out.append(f"xl_{net} {net} wl_latch_pre wl_latch_pre_n {net}_l vdd_periph vss input_latch_static")
+    out += ["", "* write-data latches, open only in the precharge before a write, static between accesses"]
     for net in [*(f"wd_z{k}" for k in range(WIDTH)), *(f"wd_o{k}" for k in range(WIDTH))]:
-        out.append(f"xl_{net} {net} write_pre write_pre_n {net}_l vdd_periph vss input_latch")
+        out.append(f"xl_{net} {net} write_pre write_pre_n {net}_l vdd_periph vss input_latch_static")
 
     out += ["", "* phases, stage timing and keeper code"]
     out.append("xphase clk access_l access cal_l we sl_far wl_far pre pre_rep latch_pre_n wl_latch_pre wl_latch_pre_n write_pre write_pre_n "

@@ -31,7 +31,7 @@ memory (CAM) circuits and architectures: a tutorial and survey", section on low-
           | bl_pre_n, latch clocks                |               |
           | (pre waits for the far-end replica search line, and in reads and writes the replica word line)
           v                                       v               v
-  wl_in -> input_latch -> wl_driver x19 -> +-------------------------------------+
+  wl_in -> static latch -> wl_driver x19 ->+-------------------------------------+
                                            | 18 rows x 4 ml_segment              |
   code -> code_driver -> ken_n[2:0] ------>|   4 tcam_cell, footer (en), local   |-> word_sense x18 -> match[17:0]
                                            |   pre_n, keeper legs 1/2/4, sense   |   (NOR of four miss, and
@@ -48,7 +48,8 @@ memory (CAM) circuits and architectures: a tutorial and survey", section on low-
 | word_sense | cells/word_sense.sp | NOR of the four miss signals, and the stage gate that drives en for segments 1 to 3 |
 | stage_timer | cells/stage_timer.sp | eval2_n for the table rows and eval2_rep_n for R0 and R1, a margin after T's miss, ending with eval |
 | phase_driver | cells/phase_driver.sp | pre, pre_rep (R0 and R1, held high once cal falls), eval, eval_wl (reads and writes), bl_pre_n, latch clocks |
-| sl_driver, wl_driver, bl_column, input_latch, code_driver | cells/ | search lines, word lines, bit-line precharge, write and read, input latches, keeper code |
+| sl_driver, wl_driver, bl_column, code_driver | cells/ | search lines, word lines, bit-line precharge, write and read, keeper code |
+| input_latch, input_latch_static | cells/ | input latches: dynamic for the key, care and controls, which reopen in every precharge, and static for the write data and word lines, which stay closed between accesses |
 | tcam_row, tcam_array, tcam_bank | cells/ | regular levels, written by `python3 -m tcam.netlist` |
 | tcam_ctrl | rtl/tcam_ctrl.sv | host port and calibration logic |
 
@@ -339,6 +340,7 @@ signoff/pending. Both signoff runs take their job count from the machine, as Run
 | `make sim CORNER=C` | the bank bench at one corner |
 | `make mc CORNER=C` | critical_row with its 40 fixed-seed mismatch samples |
 | `make cell CORNER=C` | the cell's standby leakage |
+| `make latch-hold CORNER=C` | the write-data and word-line latches held closed for 300 ms after an access |
 | `make model CORNER=C` | the model bench: block runs, the model fitted to them, and the model against one word on transistors |
 | `make crossings` | the cell, critical_row, segment and model benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
 | `make output-window` | the bank bench at ff, 1.98 V and -40 C, where the outputs change soonest, for the logic's hold constraint (outside CI) |
@@ -361,8 +363,10 @@ reason in signoff/pending.
 
 The bank runs one operation per 10 ns cycle: search, write, read or idle. The clock is high for the 5 ns evaluation
 and low for precharge. tcam_ctrl launches every bank input at the falling clock edge, each input passes a latch that
-is transparent only while pre is high (the write-data latches only before a write), and match flags and read data are
-captured at the next falling edge.
+is transparent only while pre is high (the write-data latches only before a write, the word-line latches only before
+a read or a write), and match flags and read data are captured at the next falling edge. The write-data and word-line
+latches hold their data statically for as long as the bank goes without an access, so their inputs may change while
+they are closed.
 
 | tcam_ctrl port | Direction | Width | Function |
 |---|---|---|---|
