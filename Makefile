@@ -91,7 +91,7 @@ model: layout
 CROSSINGS := ss,ff_low_supply,sf,fs,ss_passives_low,ff_passives_high
 
 crossings: layout
-	signoff sim benches/crossings.toml cell critical_row --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossings
+	signoff sim benches/crossings.toml cell critical_row latch_hold --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossings
 	signoff sim benches/segment_crossings.toml segment --corner $(CROSSINGS) -j 3 --out build/signoff/segment-crossings
 	signoff sim benches/crossings.toml model --corner $(CROSSINGS) -j 3 --out build/signoff/model-crossings
 

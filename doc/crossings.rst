@@ -3,9 +3,9 @@ Crossings
 
 The corners of sign-off (tt, ss and ff) pair slow transistors with low supply and cold, and fast transistors with
 high supply and hot. The crossings run the shortest benches at the other ends that the specification's ranges allow,
-outside CI, with ``make crossings``. It runs the cell bench, critical_row (no mismatch) and the model bench through
-benches/crossings.toml, and the segment bench through benches/segment_crossings.toml. Both add the corners of
-benches/crossing_corners.toml to those of their sign-off configuration.
+outside CI, with ``make crossings``. It runs the cell bench, critical_row (no mismatch), the latch hold bench and the
+model bench through benches/crossings.toml, and the segment bench through benches/segment_crossings.toml. Both add the
+corners of benches/crossing_corners.toml to those of their sign-off configuration.
 
 The figures below are from the benches as CI runs them, after the run-time cuts of critical_row and the model bench
 (doc/run_cost.rst).
@@ -116,6 +116,41 @@ at the low-supply corners. The default code 2 lies inside every window, at its u
 ff_low_supply. The two passive crossings give the same figures as ss and ff, because these benches hold no kit
 resistor or capacitor, and the extracted capacitors are fixed values that the corner's capacitor setting does not
 scale. The bank bench, which takes about 62 CPU-minutes a corner, is not run at the crossings.
+
+Latch hold
+----------
+
+The latch hold bench holds the static write-data and word-line latches closed for 300 ms after an access
+(``signoff sim benches/crossings.toml latch_hold``, 2026-12-23, on the schematic). Every corner passed with a stored
+node that moved by at most 0.002 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest added search energy (fJ/bit/search)
+     - Supply energy over the hold (nJ)
+   * - ss
+     - 0.0001
+     - 0.004
+   * - ff_low_supply
+     - 0
+     - 184
+   * - sf
+     - 0
+     - 0.27
+   * - fs
+     - 0
+     - 9.8
+   * - ss_passives_low
+     - 0.0001
+     - 0.004
+   * - ff_passives_high
+     - 0.0011
+     - 446
+
+The supply energy is the standby leakage of one bit-line column, two word-line drivers and their four latches, most
+of it the column's at ff and 85 C.
 
 Segment
 -------

@@ -342,7 +342,7 @@ signoff/pending. Both signoff runs take their job count from the machine, as Run
 | `make cell CORNER=C` | the cell's standby leakage |
 | `make latch-hold CORNER=C` | the write-data and word-line latches held closed for 300 ms after an access |
 | `make model CORNER=C` | the model bench: block runs, the model fitted to them, and the model against one word on transistors |
-| `make crossings` | the cell, critical_row, segment and model benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
+| `make crossings` | the cell, critical_row, latch hold, segment and model benches at the crossing corners of benches/crossing_corners.toml (outside CI) |
 | `make output-window` | the bank bench at ff, 1.98 V and -40 C, where the outputs change soonest, for the logic's hold constraint (outside CI) |
 | `make logic` | the logic bench and the reset test of tcam_ctrl in Icarus, into build/logic/ |
 | `make flow` | the stock OpenROAD flow on tcam_ctrl for sky130hd, into build/flow/, timed at the slow and fast corners |
