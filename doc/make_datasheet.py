@@ -348,7 +348,9 @@ osa-ternary-lookup is a 16-word by 16-trit ternary CAM bank in SKY130 for a 1.8 
 85 C) and a 100 MHz clock. A search compares a 16-bit key and care mask with every stored word in one cycle and
 returns one match flag per word. Each cell is a 16T NOR-type ternary cell, each 4-trit match-line segment has a
 keeper of three binary-weighted legs trimmed by a start-up calibration, and segments 1 to 3 of a word evaluate only
-after its segment 0 has matched.
+after its segment 0 has matched. The trimmed code suits the supply and temperature at which the calibration ran. A
+code calibrated at ss, 1.98 V and -40 C fails at ss, 1.62 V and 85 C, where a one-bit mismatch in segments 1 to 3
+reads as a match, so after the supply or the temperature moves the host resets tcam_ctrl and writes the table again.
 
 Every figure below comes from {bank_run} or from {segment_run}, and is tagged with its source:
 
@@ -386,7 +388,8 @@ Evaluation delay against keeper code
 
 The model predicts the single-mismatch evaluation delay from the search line at the mismatching cell to the word's
 match flag, for a mismatch in segment 0 and in a stage-2 segment, whose wait is the model's own discharge of the timing
-segment at the same code. The model bench compares it with transistor runs at code 0 and at every code whose keeper
+segment at the same code. Both the model and the transistor runs have the comparison devices of the other 17 rows on
+that search line all conducting, the heaviest line, and a lighter line is faster. The model bench compares it with transistor runs at code 0 and at every code whose keeper
 current is at most 60% of the match-transistor current.
 
 .. figure:: datasheet_delay.png

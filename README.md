@@ -213,10 +213,11 @@ its charge with the footer node. Every parameter comes from block runs at the co
 against ml and g, of the leg groups and of the feedback pfet with kp and miss held, a falling ramp of ml for C(V),
 and one-bit discharges of segment 0, of T with the stage timer and of a stage-2 segment at code 0. The model bench
 (`make model`) compares it with one word on transistors (segment 0 and segment 3 mismatching in their farthest
-cells, T, stage_timer, word_sense, sl_driver and code_driver) at code 0 and at every code whose keeper carries at
-most 60% of the match current, which are codes 0 and 1 at tt and ff and codes 0 to 2 at ss. The figures below are
-from `signoff sim signoff/tcam.toml model` at each corner on 2026-12-21, with the sweeps and the fixture step given
-in doc/run_cost.rst.
+cells, T, stage_timer, word_sense, sl_driver and code_driver), with the comparison devices of the other 17 rows on
+that search line all conducting, the heaviest line; a lighter line is faster. The comparison runs at code 0 and at
+every code whose keeper carries at most 60% of the match current, which are codes 0 and 1 at tt and ff and codes 0 to
+2 at ss. The figures below are from `signoff sim signoff/tcam.toml model` at each corner on 2026-12-21, with the
+sweeps and the fixture step given in doc/run_cost.rst.
 Model figures come from the model, transistor figures from the word with the extracted segment.
 
 | Model figure | tt | ss | ff |
@@ -397,6 +398,14 @@ trit 0 into T's farthest cell and X into its other cells, writes R0 (every trit 
 most) and R1 (the pattern a5c3 hex with trit 15 inverted), searches the pattern at every keeper code, sets the middle
 of the longest passing run (code 2 if none passes, with fail raised), writes both replicas to X, lowers cal and raises
 ready. T is never cleared. A word that must never match is masked by the host, because the encoding has no such state.
+
+The trimmed code suits the supply and temperature at which the calibration ran, because the window's upper edge is a
+timing limit that falls as the supply falls and the die heats. A code calibrated at ss, 1.98 V and -40 C fails at ss,
+1.62 V and 85 C, where a one-bit mismatch in segments 1 to 3 reads as a match. In critical_row (plain runs with the
+extracted segment, 2026-12-23) the calibration at ss, 1.98 V and -40 C finds the window 0 to 5 and takes code 2, and
+at ss, 1.62 V and 85 C a word whose farthest cell of segment 3 mismatches still holds its flag at 1.43 V at the
+capture edge at code 2. After the supply or the temperature moves, the host therefore resets tcam_ctrl and writes the
+table again, because the reset also clears rows 0 to 15.
 
 ## Logic bench
 
