@@ -47,9 +47,11 @@ c_rd_z rd_z 0 5f
 c_rd_o rd_o 0 5f
 
 * the leakage that moves a closed dynamic latch is well under 1 pA, so gmin, abstol and chgtol sit far below it
-.options gmin=1e-18 abstol=1e-18 chgtol=1e-20 reltol=1e-4
+* reltol stays at its default because the operating point at ss, -40 C does not converge at 1e-4 with this gmin,
+* and the 10 us step follows a node that leaks down within 1 ms at ff
+.options gmin=1e-18 abstol=1e-18 chgtol=1e-20
 .save i(vcolumn) i(vword) i(vword_idle) v(xl_wd_z.store) v(xl_wd_o.store) v(xl_wl_in.store) v(xl_wl_idle.store)
-.tran 100u 300m
+.tran 10u 300m
 
 .control
 set num_threads=1

@@ -122,7 +122,7 @@ Latch hold
 
 The latch hold bench holds the static write-data and word-line latches closed for 300 ms after an access
 (``signoff sim benches/crossings.toml latch_hold``, 2026-12-23, on the schematic). Every corner passed with a stored
-node that moved by at most 0.002 mV.
+node that moved by at most 0.0023 mV.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ node that moved by at most 0.002 mV.
      - Largest added search energy (fJ/bit/search)
      - Supply energy over the hold (nJ)
    * - ss
-     - 0.0001
+     - 0.0008
      - 0.004
    * - ff_low_supply
      - 0
@@ -143,10 +143,10 @@ node that moved by at most 0.002 mV.
      - 0
      - 9.8
    * - ss_passives_low
-     - 0.0001
+     - 0.0008
      - 0.004
    * - ff_passives_high
-     - 0.0011
+     - 0
      - 446
 
 The supply energy is the standby leakage of one bit-line column, two word-line drivers and their four latches, most

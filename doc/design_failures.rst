@@ -271,11 +271,11 @@ searches within microseconds of its last write and never saw the stored node mov
 (benches/latch_hold.sp, 300 ms after the access, gmin, abstol and chgtol far below the leakage) showed it at tt: the
 stored 1 crosses vdd/2 after about 86 ms and settles near 0.54 V, the store inverter and the driver input behind it
 conduct on the way, and the bank after a write of a fully cared word draws up to 39.1 fJ/bit/search more (4.4 on
-average over the 300 ms). At ff the node falls within 1 ms and the peak is 145 fJ/bit/search. A latch holding 0
-over an input of 0 walks up to the same 0.54 V at tt, where it draws about 0.1 uA, because the gate-induced leakage
-of the off pass pfet outweighs the off pass nfet. Holding the inputs at the stored levels between accesses, which was
-tried on the same bench, therefore leaves every latch that holds 0 near 0.54 V and still adds 0.23 fJ/bit/search at
-tt. The write-data and word-line latches are now input_latch_static, whose output drives the store node back through
-a transmission gate while the latch is closed, and the bench gives at most 0.001 fJ/bit/search and 0.002 mV of drift
-at any corner. Their clocks switch only in accesses, so the feedback adds nothing to a search. The key, care and
-control latches stay dynamic, because they reopen in every precharge.
+average over the 300 ms). At ff the node falls within 1 ms and the peak is 131 fJ/bit/search (144 with 1 us steps). A
+latch holding 0 over an input of 0 walks up to the same 0.54 V at tt, where it draws about 0.1 uA, because the gate-
+induced leakage of the off pass pfet outweighs the off pass nfet. Holding the inputs at the stored levels between
+accesses, which was tried on the same bench, therefore leaves every latch that holds 0 near 0.54 V and still adds 0.23
+fJ/bit/search at tt. The write-data and word-line latches are now input_latch_static, whose output drives the store
+node back through a transmission gate while the latch is closed, and the bench gives at most 0.0008 fJ/bit/search and
+0.0023 mV of drift at tt, ss, ff and the crossings. Their clocks switch only in accesses, so the feedback adds nothing
+to a search. The key, care and control latches stay dynamic, because they reopen in every precharge.
