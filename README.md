@@ -143,13 +143,14 @@ each figure tagged as model, schematic or extracted and naming its run. `make da
 
 The figures below come from the drawn segment, extracted (capacitance only), with the other blocks on the schematic
 with junction areas and estimated wire loads outside the segment. The bank rows are from the whole CI run of
-2026-12-22 on the compact segment (two cores), and so are the critical_row rows that CI holds and the model row.
-The single-mismatch evaluation at ss and ff comes from `make crossings` of the same day (its ss corner and its
+2026-12-23 on the compact segment with the static write-data and word-line latches (two cores), and so are the
+critical_row rows that CI holds, the model row and the latch hold row.
+The single-mismatch evaluation at ss and ff comes from `make crossings` of 2026-12-22 (its ss corner and its
 ff_passives_high, which gives the figures of ff because the extracted capacitors do not scale). The
 cell, logic and flow rows, and the plain critical_row figures in the paragraph below, are from runs of 2026-12-21 on
 the first drawing; the CI run of 2026-12-22 judged those rows again on the compact segment and met them (its figures
 are in the datasheet).
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,580
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The bank bench runs the whole bank, 7,682
 MOSFETs with tcam_ctrl in the loop as an Icarus co-simulation: clear from a random power-up state, calibration, the
 half-don't-care table written, 32 searches and read-back of all 16 words. critical_row (1,405 MOSFETs) holds R0, R1, T
 with the stage timer and one table row, and runs 40 fixed-seed mismatch samples at ss and at ff. It writes the
@@ -157,6 +158,11 @@ waveforms of each evaluation, and tcam/critical_row_measure.py counts a flag as 
 rail at the falling edge, as the bank measurement does, while the trim itself reads R0 and R1 at vdd/2 as the logic
 does. The segment bench runs one drawn segment alone as a stage-2 segment, driven by sl_driver and loaded by
 word_sense, which the deck includes from their schematics as its fixtures. The cell bench runs the extracted cell.
+The latch hold bench runs on the schematic. It writes 1 into one write-data latch of a bit-line column and 0 into the
+other, opens two word-line latches with 1 and 0 before their wl_drivers, and then holds all four closed over inputs of
+0 for 300 ms, with gmin, abstol and chgtol far below the leakage of a closed node. tcam/latch_hold_measure.py scales
+the rise of each group's supply power to the bank after a write of a fully cared word and a read of it (16 columns,
+one word line holding 1 and 18 holding 0) and states it as search energy at 100 MHz.
 
 | Figure (bench) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -171,14 +177,15 @@ word_sense, which the deck includes from their schematics as its fixtures. The c
 | Single-mismatch evaluation, slower of segment 0 and segment 3, ns (critical_row) | at most 2 at tt (stretch) | 2.17, not met | 3.24 | 1.67 |
 | Stage-2 one-bit-mismatch search time at each sample's trimmed code, eval to flag, worst of 40 samples, ns (critical_row) | at most 4 at ss and ff | | 3.59 | 1.86 |
 | Standby leakage per cell, nA (cell) | at most 1 at ff (stretch) | 0.033 | 0.026 | 0.200 |
+| Search energy added by the write-data and word-line latches over 300 ms closed, fJ/bit/search (latch_hold, schematic) | at most 0.4 | 0 | 0.0008 | 0 |
 | Trimmed code, window (bank) | | 1, 0 to 3 | 1, 0 to 2 | 1, 0 to 3 |
 | Stage margin, T's miss to eval2, ns (bank) | at least 0.2 | 0.40 | 0.52 | 0.29 |
 | Rising-edge gap, pre low to the first search line, ns (bank) | positive | 0.22 | 0.40 | 0.15 |
 | Falling-edge gap, ns (bank) | positive | 0.56 | 0.90 | 0.40 |
-| Read margin to the falling edge, ns (bank) | positive | 3.78 | 3.14 | 4.08 |
+| Read margin to the falling edge, ns (bank) | positive | 3.79 | 3.14 | 4.08 |
 | Lowest bit line over the 32 searches, mV (bank) | at least 1500 | 1699 | 1529 | 1869 |
-| Flags settled after the rising edge, ns (bank) | at most 4.6 | 2.92 | 4.31 | 2.28 |
-| Read data settled after the rising edge, ns (bank) | at most 2.5 | 1.22 | 1.86 | 0.92 |
+| Flags settled after the rising edge, ns (bank) | at most 4.6 | 2.92 | 4.31 | 2.29 |
+| Read data settled after the rising edge, ns (bank) | at most 2.5 | 1.21 | 1.86 | 0.92 |
 | Flags and read data held after the falling edge, ns (bank) | at least 1.1, 2.4 at ss | 1.63 | 2.48 | 1.25 |
 | Model against transistors, worst single-mismatch delay error, % (model) | at most 15 | 3.84 | 12.9 | 3.87 |
 | Failures of the logic bench, unknown outputs of the reset test (logic) | 0 at tt | 0, 0 | | |
@@ -258,10 +265,12 @@ Search energy per search at tt, by supply group of the bank bench (bank, tt, ext
 | code driver, word lines, bit lines, input latches, SRAM halves | 0.12 | 0.13 | 0.13 | 0.13 | 0.14 |
 | total | 9.65 | 8.98 (35.1 fJ/bit) | 10.47 (40.9 fJ/bit) | 9.58 (37.4 fJ/bit) | 10.35 (40.4 fJ/bit) |
 
-The compact drawing includes the trimmed pre buffers and the word-line latches clocked only before an access. Its pre
-track (6.56 fF a segment) is no lighter than the first drawing's (6.62 fF), and its match line and footer node are
-heavier (9.36 and 7.98 fF against 6.68 and 6.16 fF), so only the word-sense group met its budget. The search lines
-extract to 1.05 fF a row against the 0.8 fF of the budget.
+The compact drawing includes the trimmed pre buffers and the word-line latches clocked only before an access. Its
+column is from the CI run of 2026-12-23, with the static write-data and word-line latches (10.35 pJ, 40.44 fJ/bit),
+and equals the CI run of 2026-12-22 before them to 0.01 pJ in every group, because those latches switch their clocks
+only in accesses. Its pre track (6.56 fF a segment) is no lighter than the first drawing's (6.62 fF), and its match
+line and footer node are heavier (9.36 and 7.98 fF against 6.68 and 6.16 fF), so only the word-sense group met its
+budget. The search lines extract to 1.05 fF a row against the 0.8 fF of the budget.
 
 ## Run cost
 
@@ -290,20 +299,24 @@ Where the time goes and every lever tried, with its figures, are in [doc/run_cos
 | flow | 1 | 8 with the logic bench | 8.6 | not run again, the flow is unchanged | 3.8 | 1.1 GB |
 | ml_segment configuration: DRC, LVS, extraction, segment bench, layout fault | 1 | 3 | 2.2 | 1.9 on two cores | under 0.6 with the build and the unit tests | 0.7 GB |
 | cell and logic benches | 3 and 1 | | under 0.2 | under 0.2 | under 0.1 | |
+| latch hold bench, 84 MOSFETs, 300 ms held | 3 corners | | | | 9.3 to 10.1 s a corner by ngspice's record (the two-core run of 2026-12-23) | 0.1 GB |
 | whole run | | about 214 | 405 | 236 when the two-core run of 2026-12-21 was stopped at 120 minutes, about 30 short of its end | 152.5 (user and system time of the whole CI run) | 19 GB in use at -j 5; 11.5 GB on two cores |
 
 The whole CI run on two cores of 2026-12-22 (`taskset -c 0,1 bash .ci/run` on a clean clone of 874906b with an empty
 HOME, on the later machine, nothing else running) exited 0 in 77 minutes, with 152.5 CPU-minutes and 11.5 GB peak in
 use: ml_segment SIGNOFF PASS, tcam SIGNOFF OPEN with only the energy row pending, the three planted faults caught, and
-every figure of the datasheet equal to the committed one (the CI run of 46fa156). With the compact segment, the
-whole CI run on two cores of 2026-12-22 (a clean clone of d11b1ff, an empty HOME, `taskset -c 0,1`, with other
-simulations on the other cores) exited 0 in 89 minutes with 17.4 GB peak in use on the machine, the same verdicts and
-the same pending row. In that run the bank took 34.6, 34.9 and 41.3 CPU-minutes at tt, ss and ff (its bank_run_s
-figures), the other benches were not timed one by one, and the table above keeps the figures of the first drawing.
-On the earlier machine, where the
-bank takes 61 to 62 CPU-minutes a corner, the whole run on two cores was stopped at 120 minutes with about 30
-CPU-minutes left, and would take about 145: a two-core design machine as slow as that one does not sign off within
-CI's time. Both runs, with every lever tried on the bank and critical_row, are in doc/run_cost.rst.
+every figure of the datasheet equal to the committed one (the CI run of 46fa156). With the compact segment, the whole
+CI run on two cores of 2026-12-22 (a clean clone of d11b1ff, an empty HOME, `taskset -c 0,1`, with other simulations
+on the other cores) exited 0 in 89 minutes with 17.4 GB peak in use on the machine, the same verdicts and the same
+pending row. In that run the bank took 34.6, 34.9 and 41.3 CPU-minutes at tt, ss and ff (its bank_run_s figures), the
+other benches were not timed one by one, and the table above keeps the figures of the first drawing. With the static
+write-data and word-line latches (7,682 MOSFETs in the bank) and the latch hold bench, the whole CI run on two cores
+of 2026-12-23 (a clean clone of 01663b3, an empty HOME, `taskset -c 0,1`, nothing else on those two cores) exited 0 in
+70 minutes with 11.8 GB peak in use, the same verdicts and the same pending row, and the bank took 32.1, 32.4 and 30.9
+CPU-minutes at tt, ss and ff. On the earlier machine, where the bank takes 61 to 62 CPU-minutes a corner, the whole
+run on two cores was stopped at 120 minutes with about 30 CPU-minutes left, and would take about 145: a two-core
+design machine as slow as that one does not sign off within CI's time. Both runs, with every lever tried on the bank
+and critical_row, are in doc/run_cost.rst.
 
 Whole runs on eight cores at `-j 5` took 65 to 67 minutes on the earlier machine. The whole CI run of 46fa156
 there, with seven simulations at once from the job count, took 70 minutes and peaked at 21.0 GB in use (2026-12-22).
@@ -326,7 +339,7 @@ limit belongs to ss), and at ss and ff search energy is (its limit belongs to tt
 its own corners. `make test` builds the logic for the co-simulation and the layout,
 checks the generated netlists, runs the unit tests, runs `signoff run` on signoff/ml_segment.toml (DRC, LVS and
 extraction of the drawn segment, the segment bench and the planted layout fault) and on signoff/tcam.toml (the bank,
-critical_row, cell, model, logic and flow benches and the planted circuit and logic faults), and prints
+critical_row, cell, latch hold, model, logic and flow benches and the planted circuit and logic faults), and prints
 signoff/pending. Both signoff runs take their job count from the machine, as Run cost says.
 
 | Target | What it runs |
