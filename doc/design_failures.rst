@@ -279,3 +279,12 @@ fJ/bit/search at tt. The write-data and word-line latches are now input_latch_st
 node back through a transmission gate while the latch is closed, and the bench gives at most 0.0008 fJ/bit/search and
 0.0023 mV of drift at tt, ss, ff and the crossings. Their clocks switch only in accesses, so the feedback adds nothing
 to a search. The key, care and control latches stay dynamic, because they reopen in every precharge.
+
+Latch hold bench without an operating point at ss
+-------------------------------------------------
+
+The first latch hold deck set reltol to 1e-4 beside gmin of 1e-18. At ss and -40 C its operating point failed gmin
+and source stepping and started from ngspice's transient fallback, which can leave a static latch unsettled. The
+latches are opened and written before the hold, so no figure moved, but the deck now keeps reltol at its default,
+where the operating point converges at every corner, and takes 10 us steps so that the fast decay at ff is still
+followed.

@@ -368,21 +368,36 @@ def run_cost(log):
     return {"bank_run_s": float(seconds[1]), "bank_memory_mb": float(size[1])}
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-    if vdd is None:
+# post scripts
+
+def run_environment():
+    """Folder and supply of the run, from signoff's environment."""
+    if "SIGNOFF_VDD" not in os.environ:
         raise MeasureError("SIGNOFF_VDD is not set")
-    waves = Waves(raw.read(folder / "bank.raw"))
-    figures = measure(waves, vdd, cases.table(), cases.keys())
-    figures |= run_cost((folder / "run.log").read_text(errors="replace"))
+    return Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_VDD"])
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
+def run_post(main):
+    """Runs a post script's main, so that a missing or unreadable input fails the run with status 1."""
     try:
         main()
-    except (MeasureError, raw.RawError, OSError) as error:
+    except (MeasureError, raw.RawError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main():
+    folder, vdd = run_environment()
+    waves = Waves(raw.read(folder / "bank.raw"))
+    figures = measure(waves, vdd, cases.table(), cases.keys())
+    figures |= run_cost((folder / "run.log").read_text(errors="replace"))
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    run_post(main)

@@ -4,15 +4,13 @@ Run by signoff after each critical_row run (python3 -m tcam.critical_row_measure
 from $SIGNOFF_DIR and prints `name = number` lines. A missing file, vector or edge raises, so the run fails.
 """
 
-import os
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
 
 from tcam import raw
-from tcam.bank_measure import MeasureError, Waves, logic_level, longest_run, near_rail
+from tcam.bank_measure import (MeasureError, Waves, logic_level, longest_run, near_rail, print_figures,
+                               run_environment, run_post)
 
 CODES = 8
 DEFAULT_CODE = 2
@@ -146,21 +144,13 @@ def read(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if "SIGNOFF_VDD" not in os.environ:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, vdd = run_environment()
     figures = measure(read(folder), vdd)
     deck_code = logged_code((folder / "run.log").read_text(errors="replace"))
     if figures.pop("code_trimmed") != deck_code:
         raise MeasureError(f"the deck trimmed to code {deck_code}, the calibration evaluations give another")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, raw.RawError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)

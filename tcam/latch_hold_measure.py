@@ -4,14 +4,10 @@ Run by signoff after each run (python3 -m tcam.latch_hold_measure); reads $SIGNO
 `name = number` lines. A missing file or vector, or a run that ends before the hold starts, raises, so the run fails.
 """
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from tcam import raw
-from tcam.bank_measure import MeasureError, Waves
+from tcam.bank_measure import MeasureError, Waves, print_figures, run_environment, run_post
 from tcam.organisation import TABLE_ROWS, WIDTH, WORD_LINES
 
 BITS_PER_SEARCH = WIDTH * TABLE_ROWS
@@ -65,18 +61,9 @@ def measure(waves, vdd, start=HOLD_START):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if "SIGNOFF_VDD" not in os.environ:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    figures = measure(Waves(raw.read(folder / "latch_hold.raw")), vdd)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    folder, vdd = run_environment()
+    print_figures(measure(Waves(raw.read(folder / "latch_hold.raw")), vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, raw.RawError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main)
